@@ -1,0 +1,41 @@
+KIT ?= sg13g2
+KITS := sg13g2
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv views check signoff test study-headroom
+
+all: venv
+	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
+
+venv: $(VENV)/installed
+
+# Only the dependencies go into .venv. shuttra itself runs from this folder, so a
+# patched copy of the project runs its own code.
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' > $(VENV)/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
+
+views: venv
+	$(PY) -m shuttra.views --kit $(KIT)
+
+check: views
+	$(PY) -m shuttra.checks --kit $(KIT)
+
+signoff: views
+	signoff run signoff/comparator-$(KIT).toml
+
+test: venv
+	$(PY) -m pytest -q
+	for kit in $(KITS); do $(MAKE) check KIT=$$kit || exit 1; done
+
+# STUDIES
+study-headroom:
+	mkdir -p build/studies/headroom
+	cp "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/studies/headroom/
+	cd build/studies/headroom && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/headroom.sp > headroom.out 2>&1
+	grep -E '^[a-z0-9_]+ = [^ ]' build/studies/headroom/headroom.out

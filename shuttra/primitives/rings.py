@@ -1,0 +1,48 @@
+import klayout.db as db
+
+from shuttra.kit.geometry import box, snap, um
+
+
+def clearance(tech, cell):
+    """The smallest box a ring may enclose around what `cell` holds, by the kit's spacing rules."""
+    layout = cell.layout()
+    r = tech.rules
+    diffusion_gap = max(r["diffusion.space"], r["pimplant.ndiffusion_space"] + r["pimplant.diffusion_enclosure"])
+    reach = [
+        ("diffusion", diffusion_gap),
+        ("metal1", max(r["metal1.space"], r["metal1.wide_space"])),
+        ("poly", r["poly.diffusion_space"]),
+    ]
+    inner = db.Box()
+    for layer, gap in reach:
+        shapes = db.Region(cell.begin_shapes_rec(tech.layer(layout, layer)))
+        if not shapes.is_empty():
+            inner += shapes.bbox().enlarged(um(gap), um(gap))
+    return box(snap(inner.left - 2), snap(inner.bottom - 2), snap(inner.right + 2), snap(inner.top + 2))
+
+
+def draw(tech, cell, inner, width):
+    """A closed p+ tap loop of `width` around `inner`, contacted all round; returns its four sides."""
+    r = tech.rules
+    outer = inner.enlarged(width, width)
+    loop = db.Region(outer) - db.Region(inner)
+    inset = um(r["contact.diffusion_enclosure"])
+    space = um(r["contact.space"])
+    top = box(outer.left + inset, inner.top + inset, outer.right - inset, outer.top - inset)
+    bottom = box(outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - inset)
+    left = box(outer.left + inset, bottom.top + space, inner.left - inset, top.bottom - space)
+    right = box(inner.right + inset, bottom.top + space, outer.right - inset, top.bottom - space)
+    tech.tap(cell, loop, [top, bottom, left, right])
+    return {
+        "bottom": box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": box(outer.left, inner.top, outer.right, outer.top),
+        "left": box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": box(inner.right, outer.bottom, outer.right, outer.top),
+    }
+
+
+def build_ptap_ring(kit, params, layout, cell):
+    tech = kit.tech
+    inner = box(0, 0, um(params["inner_width"]), um(params["inner_height"]))
+    sides = draw(tech, cell, inner, um(params["tap_width"]))
+    tech.label(cell, "metal1", sides["bottom"], "VSS")

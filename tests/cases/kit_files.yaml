@@ -1,0 +1,34 @@
+# A case without names expects a message that names only the file.
+- name: garbled
+  text: "kit: sg13g2\npath: [$PDK_ROOT/ihp-sg13g2\n"
+  says: not readable YAML
+
+- name: empty
+  text: ""
+  names: top level
+  says: mapping
+
+- name: list_at_top
+  text: "- kit: sg13g2\n"
+  names: top level
+  says: mapping
+
+- name: absent
+  absent: true
+  says: no such kit file
+
+# safe_load alone would keep the second fingers value silently
+- name: duplicate_key
+  replace:
+    old: "    fingers: 4\n"
+    new: "    fingers: 4\n    fingers: 8\n"
+  names: primitives.diffpair.fingers
+  says: duplicate
+
+# Two unknown top-level keys, one read as a number and one as text, which do not sort together
+- name: unknown_keys_of_two_types
+  replace:
+    old: "primitives:\n"
+    new: "1: one\nspare: two\nprimitives:\n"
+  names: "1"
+  says: unknown

@@ -1,0 +1,188 @@
+import subprocess
+import sys
+
+import pytest
+
+from cases import layouts
+from shuttra.checks import centroid, layout, ring
+from shuttra.kit import ROOT, load
+
+STEP = 5  # the SG13G2 grid in database units
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load("sg13g2")
+
+
+def verdict(kit, path, check, cell="diffpair"):
+    """The one result of `check` on the cell of the GDS at `path`."""
+    results = check.check(kit, layout.read(kit.tech, path, cell))
+    assert len(results) == 1
+    return results[0]
+
+
+def fails(result, *words):
+    assert not result.ok, result.line()
+    for word in words:
+        assert word in result.text, result.line()
+
+
+# CLEAN CELLS
+
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+def test_built_cell_passes_the_ring_check(kit, tmp_path, cell):
+    result = verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring, cell)
+    assert result.ok, result.line()
+
+
+def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
+    result = verdict(kit, layouts.clean(kit, tmp_path / "diffpair.gds"), centroid)
+    assert result.ok, result.line()
+
+
+# RING
+
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+def test_ring_gap_of_one_grid_step_is_open(kit, tmp_path, cell):
+    path = layouts.ring_gap(kit, tmp_path / f"{cell}.gds", cell)
+    fails(verdict(kit, path, ring, cell), "ring open", "broken at")
+
+
+def test_gap_in_the_tap_diffusion_alone_is_open(kit, tmp_path):
+    path = layouts.ring_gap(kit, tmp_path / "diffpair.gds", roles=["diffusion"])
+    fails(verdict(kit, path, ring), "ring open")
+
+
+def test_gap_in_the_ring_metal_alone_fails(kit, tmp_path):
+    path = layouts.ring_gap(kit, tmp_path / "diffpair.gds", roles=["metal1"])
+    fails(verdict(kit, path, ring), "ring metal open")
+
+
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+def test_deleted_ring_is_missing(kit, tmp_path, cell):
+    path = layouts.ring_deleted(kit, tmp_path / f"{cell}.gds", cell)
+    fails(verdict(kit, path, ring, cell), "ring missing")
+
+
+def test_deleted_ring_is_missing_while_another_tap_ties_the_substrate(kit, tmp_path):
+    path = layouts.ring_deleted(kit, tmp_path / "diffpair.gds", stray_tie=True)
+    fails(verdict(kit, path, ring), "ring missing", "stray tap")
+
+
+def test_ring_metal_away_from_its_label_fails(kit, tmp_path):
+    path = layouts.ring_label_away(kit, tmp_path / "diffpair.gds")
+    fails(verdict(kit, path, ring), "does not reach label B")
+
+
+# CENTROID
+
+@pytest.mark.parametrize("dx, dy, apart", [
+    (-STEP, 0, "(-0.0050, +0.0000) um apart"),  # A off to the left
+    (STEP, 0, "(+0.0050, +0.0000) um apart"),  # A off to the right
+    (0, STEP, "(+0.0000, +0.0050) um apart"),  # A off upwards
+    (0, -STEP, "(+0.0000, -0.0050) um apart"),  # A off downwards
+])
+def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy, apart):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", dx, dy)
+    fails(verdict(kit, path, centroid), apart)
+
+
+@pytest.mark.parametrize("dx, dy", [(STEP - 1, 0), (0, STEP - 1), (-(STEP - 1), -(STEP - 1))])
+def test_centroids_under_one_grid_step_apart_pass(kit, tmp_path, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GB", dx, dy)
+    result = verdict(kit, path, centroid)
+    assert result.ok, result.line()
+
+
+def test_one_finger_moved_one_grid_step_stays_within_the_grid(kit, tmp_path):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", STEP, count=1)
+    result = verdict(kit, path, centroid)
+    assert result.ok, result.line()
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_missing_dummy_fails(kit, tmp_path, end):
+    path = layouts.dummy_dropped(kit, tmp_path / "diffpair.gds", end)
+    result = verdict(kit, path, centroid)
+    fails(result, f"no dummy at the {end} end of row 1")
+    other = "right" if end == "left" else "left"
+    assert f"{other} end" not in result.text
+
+
+def test_two_rows_in_common_centroid_pass(kit, tmp_path):
+    result = verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dBAd"]), centroid)
+    assert result.ok, result.line()
+    assert "2 row(s)" in result.text
+
+
+def test_missing_dummy_in_the_second_row_fails(kit, tmp_path):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dBA"])
+    fails(verdict(kit, path, centroid), "no dummy at the right end of row 2")
+
+
+def test_rows_without_common_centroid_fail(kit, tmp_path):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dABd"])
+    fails(verdict(kit, path, centroid), "(-0.5000, +0.0000) um apart")
+
+
+# COMMAND LINE
+
+def command(*args):
+    run = subprocess.run([sys.executable, "-m", "shuttra.checks", *map(str, args)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run.returncode, run.stdout + run.stderr
+
+
+@pytest.fixture
+def gds(kit, tmp_path):
+    for cell in kit.primitives:
+        layouts.clean(kit, tmp_path / f"{cell}.gds", cell)
+    return tmp_path
+
+
+def test_command_passes_the_clean_cells(gds):
+    code, out = command("--kit", "sg13g2", "--gds", gds)
+    assert code == 0, out
+    lines = out.splitlines()
+    assert len(lines) == 3 and all(line.startswith("PASS") for line in lines), out
+
+
+def test_command_fails_a_missing_gds(gds):
+    (gds / "diffpair.gds").unlink()
+    code, out = command("--kit", "sg13g2", "--gds", gds)
+    assert code != 0
+    assert "FAIL ring diffpair" in out and "FAIL centroid diffpair" in out, out
+    assert "no such GDS file" in out
+    assert "PASS ring ptap_ring" in out
+
+
+@pytest.mark.parametrize("garble", ["noise", "truncated", "empty"])
+def test_command_fails_a_garbled_gds(gds, garble):
+    path = gds / "diffpair.gds"
+    data = {"noise": b"GDS? no\x00\x01" * 40, "truncated": path.read_bytes()[:1000], "empty": b""}[garble]
+    path.write_bytes(data)
+    code, out = command("--kit", "sg13g2", "--gds", gds)
+    assert code != 0
+    assert "FAIL ring diffpair" in out and "not a readable GDS" in out, out
+
+
+def test_command_fails_a_gds_without_its_top_cell(kit, gds):
+    layout = kit.tech.new_layout()
+    layout.create_cell("other")
+    layout.write(str(gds / "ptap_ring.gds"))
+    code, out = command("--kit", "sg13g2", "--gds", gds)
+    assert code != 0
+    assert "FAIL ring ptap_ring" in out and "no cell named ptap_ring" in out, out
+
+
+def test_command_fails_a_missing_folder(tmp_path):
+    code, out = command("--kit", "sg13g2", "--gds", tmp_path / "absent")
+    assert code != 0
+    assert "PASS" not in out and out.count("no such GDS file") == 3, out
+
+
+def test_command_fails_a_kit_error():
+    code, out = command("--kit", "nokit")
+    assert code != 0
+    assert out.startswith("FAIL kit nokit"), out
