@@ -189,29 +189,25 @@ class Technology:
                                f"{len(strip_spans)} contacted strips")
         return Row(gates, strip_spans, diffusion.bbox())
 
+    def stack(self, cell, x, y, cut, layers):
+        """A square cut centred at (x, y) and a square of each (layer, enclosure) around it."""
+        half = um(self.rules[f"{cut}.size"]) // 2
+        squares = {}
+        for layer, enclosure in [(cut, 0)] + layers:
+            reach = half + um(enclosure)
+            squares[layer] = box(x - reach, y - reach, x + reach, y + reach)
+            cell.shapes(self.layer(cell.layout(), layer)).insert(squares[layer])
+        return squares
+
     def poly_contact(self, cell, x, y):
-        """Poly pad with one contact centred at (x, y); returns its metal1 landing."""
-        layout = cell.layout()
+        """Poly pad with one contact; returns its metal1 landing."""
         r = self.rules
-        half_cut = um(r["contact.size"]) // 2
-        pad = half_cut + um(r["contact.poly_enclosure"])
-        land = half_cut + um(r["metal1.contact_endcap"])
-        cell.shapes(self.layer(layout, "contact")).insert(box(x - half_cut, y - half_cut, x + half_cut, y + half_cut))
-        cell.shapes(self.layer(layout, "poly")).insert(box(x - pad, y - pad, x + pad, y + pad))
-        landing = box(x - land, y - land, x + land, y + land)
-        cell.shapes(self.layer(layout, "metal1")).insert(landing)
-        return landing
+        layers = [("poly", r["contact.poly_enclosure"]), ("metal1", r["metal1.contact_endcap"])]
+        return self.stack(cell, x, y, "contact", layers)["metal1"]
 
     def via1(self, cell, x, y):
-        """One via1 centred at (x, y) with metal1 and metal2 all round it."""
-        layout = cell.layout()
         r = self.rules
-        half_cut = um(r["via1.size"]) // 2
-        lower = half_cut + um(r["via1.metal1_endcap"])
-        upper = half_cut + um(r["via1.metal2_endcap"])
-        cell.shapes(self.layer(layout, "via1")).insert(box(x - half_cut, y - half_cut, x + half_cut, y + half_cut))
-        cell.shapes(self.layer(layout, "metal1")).insert(box(x - lower, y - lower, x + lower, y + lower))
-        cell.shapes(self.layer(layout, "metal2")).insert(box(x - upper, y - upper, x + upper, y + upper))
+        self.stack(cell, x, y, "via1", [("metal1", r["via1.metal1_endcap"]), ("metal2", r["via1.metal2_endcap"])])
 
     def tap(self, cell, region, cut_areas):
         """P+ tap diffusion over `region`, strapped in metal1, with cuts packed in each of `cut_areas`."""
