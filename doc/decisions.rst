@@ -1,28 +1,37 @@
 Design decisions ahead of the build
 ===================================
 
-The comparator, its benches and the flash are not built yet. A second review of
-the plan raised four cases against them (issue "Cases from a second review of the
-plan"). We settle each here, so that the parts are built to these rules. Each case
-also stands in signoff/pending until the part that carries it is built and a test
-covers it.
+The comparator, its benches, the flash and the search tree are not built yet. A
+second review of the plan raised four cases against them (issue "Cases from a
+second review of the plan"). We settle each here, so that the parts are built to
+these rules. A fresh reviewer then read the requirements, the plan and a first
+draft of this note, and its nine findings are folded in below (doc/design_review.rst,
+review of the decisions). Each case stands in signoff/pending until the part that
+carries it is built and a test covers it.
 
-Input common mode of the flash comparators
+Reference levels of the flash and the tree
 ------------------------------------------
 
-The comparator has a fixed input common mode of 0.60 V (SG13G2) or 0.90 V (SKY130),
-and all its rows are measured there. In the flash we keep it there.
+The comparator is signed off at one input common mode, 0.60 V (SG13G2) or 0.90 V
+(SKY130). No reference level ever reaches one of its input gates.
 
 - Each flash comparator samples the input and its ladder tap on its own pair of
-  sampling capacitors, and its INP and INN sit at the kit's common mode when it
-  decides. The tap is subtracted in charge, never applied to an input gate.
-- The flash's schematic, layout and benches include these capacitors and their
-  switches. Its specification gets a row for the input common mode each comparator
-  sees at its threshold, within the range the comparator was signed off at.
+  sampling capacitors and subtracts the tap in charge. Its INP and INN sit at the
+  comparator's common mode when it decides.
+- The search tree takes its reference levels the same way.
+- The flash's and the tree's schematics, layouts and benches include these
+  capacitors and their switches. Each block's specification gets a row for the
+  common mode its comparators see at their thresholds, within a stated window.
+- The comparator's offset, delay and decide benches also run at the two edges of
+  that window at ss_cold and ff_hot, as our own check, so the window is backed by
+  measurement.
+- Each block's benches print the gain from the block input to the comparator
+  input, and its offset is referred to the block input.
 
 A ladder tap on INN would set that comparator's common mode to the tap voltage.
 ``make study-headroom`` (benches/studies/headroom.sp) shows what that costs at
-ss_cold with one side of the present diffpair (w 6 µm, l 0.13 µm, 25 µA).
+ss_cold with one side of the present diffpair (w 6 µm, l 0.13 µm). The drain is
+held at 0.60 V and the body at VSS.
 
 .. list-table::
    :header-rows: 1
@@ -41,42 +50,104 @@ ss_cold with one side of the present diffpair (w 6 µm, l 0.13 µm, 25 µA).
      - 2.2 µA
 
 A hand estimate, (VCM − Vgs) / (1 + η) with a body-effect slope η of about 0.16,
-gives the same two tail figures. The plan's 0.52 V is the tt figure at −40 °C. At
-ss the pair needs about 60 mV more, so even at 0.60 V this size leaves 20 mV where
-the first headroom rule asks for the tail's saturation voltage plus 50 mV. The
-comparator's sizing must widen the pair or lower its current density, and check
-the rule in simulation at ss_cold.
+gives the same two tail figures. The plan's 0.52 V is the tt figure at −40 °C.
 
-Latch noise in the noise row
-----------------------------
+The common mode of 0.60 V is itself too low on SG13G2 for the first headroom rule.
+``make study-headroom-sweep`` (benches/studies/headroom_sweep.sp) holds the drain at
+0.40 V, where a diode-loaded preamplifier output rests at ss_cold, and reads the
+tail's saturation voltage from the kit's model for a w 10 µm, l 0.5 µm tail carrying
+both sides' current. The rule then needs 0.159 V at the tail for 10 µA per side and
+0.184 V for 25 µA.
+
+.. list-table:: Source voltage left for the tail at ss, −40 °C (V)
+   :header-rows: 1
+
+   * - Side width
+     - 10 µA, 0.60 V
+     - 10 µA, 0.70 V
+     - 10 µA, 0.75 V
+     - 25 µA, 0.60 V
+     - 25 µA, 0.70 V
+     - 25 µA, 0.75 V
+   * - 6 µm
+     - 0.048
+     - 0.133
+     - 0.176
+     - 0.010
+     - 0.096
+     - 0.138
+   * - 24 µm
+     - 0.091
+     - 0.176
+     - 0.218
+     - 0.064
+     - 0.149
+     - 0.191
+   * - 96 µm
+     - 0.125
+     - 0.210
+     - 0.252
+     - 0.103
+     - 0.188
+     - 0.230
+
+No side up to 96 µm meets the rule at 0.60 V, and each doubling of width gains
+only about 17 mV there (24 to 96 µm), close to the weak-inversion hand figure of
+Ut·ln 2 times the slope factor. At 0.70 V a side between 12 and 24 µm meets it at
+10 µA, and at 0.75 V the present 6 µm side does. The plan's "70 to 90 mV" at
+0.60 V is short of the rule as well. A 96 µm side also puts about 89 fF on each
+input, which would load the flash's sampling capacitors.
+
+So the comparator sizing has to raise the SG13G2 common mode, which the sampling
+capacitors of the flash and the tree allow, or change the first stage. The common
+mode is a figure of the plan's port table, so that change goes through a design
+review of its own before it is made. Until then it is open in signoff/pending.
+
+Latch noise
+-----------
 
 ngspice makes no device noise in a transient run, so the noise bench's transient
-sources stand for the preamplifier alone. The latch's share would then be held by
-no limit.
+sources stand for the preamplifier alone. We keep the locked row as it is described
+and hold the total with a row of our own.
 
-- The noise bench prints ``noise_mv_rms`` as the root-sum-square of the fitted
-  sigma and the latch's input-referred estimate at that corner, and prints both
-  parts beside it (``preamp_noise_mv_rms``, ``latch_noise_mv_rms``).
-- The latch estimate is the kT/C noise of its two integration nodes at the corner's
-  temperature, with their capacitance from the netlist the bench runs on, divided
-  by the preamplifier's gain from the same deck's small-signal run.
-- The optimiser's noise constraint (0.85 mV) uses the same sum.
-- A test compares the latch estimate once with a second method, tightly enough to
-  catch a factor of 2.
+- ``noise_mv_rms`` stays the fitted sigma of the preamplifier's sources, as the
+  locked row describes it.
+- The noise bench also prints ``latch_noise_mv_rms`` and ``noise_total_mv_rms``,
+  the root-sum-square of the two. Our configuration holds the total at 1 mV at every
+  corner (row noise_total), and the optimiser's 0.85 mV constraint uses the total.
+- The latch estimate is the differential kT/C noise of its two integration nodes at
+  the corner's temperature, times the latch's integration factor 4γ / ((gm/ID)·|Vthp|)
+  from the latch pair's operating point at that corner, divided by the
+  preamplifier's gain from the same deck.
+- The deck measures the node capacitance itself from the AC admittance at each
+  integration node, with CLK held high and the inputs equal, and prints it.
+- A test compares the estimate with a second method at tt, ss_cold and ff_hot,
+  which span the latch pair's gm/ID, within a factor of 1.5. The second method is
+  the schematic latch alone with trrandom current sources of 4kTγ·gm across its
+  NMOS devices, fitted by our CDF code on 300 to 400 decisions.
+- The behavioural model's paired test drives the cell with the preamplifier
+  waveform and the model with the same waveform scaled by the ratio of the total to
+  the preamplifier share, and compares the model with the total.
 
-As a check on scale, 3 fF gives a kT/C noise of 1.17 mV at 300 K, and behind a
-preamplifier gain of 2 that is 0.59 mV at the input.
+As a scale, 3 fF gives 1.17 mV of kT/C noise at 300 K, and the integration factor
+ranges from about 1.2 at tt to about 2.1 at ff_hot in the reviewer's operating
+points.
 
 Outputs while the clock is low
 ------------------------------
 
 The output stage is an SR latch. OUTP and OUTN hold the last decision from the
 moment it settles while CLK is high until the next decision settles. OUTP high
-means INP was above INN at the last evaluation.
+means INP was above INN at the last evaluation. The outputs are undefined until the
+first decision, and the datasheet and the flash specification say so.
 
 - The behavioural model holds its outputs the same way.
-- The decide bench also reads OUTP and OUTN just before each rising clock edge, and
-  a held value that differs from the decision counts as a wrong decision.
+- The decide bench reads OUTP and OUTN just before each rising clock edge and
+  compares the read before edge k + 1 with decision k, from the second decision
+  on. It prints the count of differences as ``wrong_held_outputs``, held at zero by
+  our row held_outputs.
+- The measurement code that reads the held values has a test on a synthetic
+  waveform whose first read is at mid-rail.
 
 Buffers would return both outputs to one level during reset, and an encoder that
 captures while CLK is low would then read one code for every input.
@@ -86,9 +157,14 @@ Input of the energy bench
 
 The energy bench drives ±1 mV, changing sign every clock period, at 500 MHz and at
 1 GHz. One output then rises every period, so the SR latch and the 5 fF loads switch
-as they do in use, and regeneration starts from the small input that costs the most.
-The optimiser's energy deck uses the same input.
+as they do in use. The optimiser's energy deck uses the same input.
 
-A constant input would let the outputs stay still through the eight measured
-periods. On SG13G2 the two loads alone then leave out 5 fF × (1.2 V)² = 7.2 fJ per
-decision.
+- The bench prints ``output_toggles``, the output rises in the eight measured periods
+  at 500 MHz, held at eight by our row energy_toggles, and ``output_toggles_1ghz``.
+- The optimiser treats a missing rise as an infeasible design, and the datasheet
+  leaves energy_1ghz_fj out when a rise is missing at 1 GHz.
+
+A constant input would let the outputs stay still through the measured periods. On
+SG13G2 the two loads alone then leave out 5 fF × (1.2 V)² = 7.2 fJ per decision. A
+design too slow to resolve 1 mV within the high phase would leave out the same
+charge, and would look cheap to the optimiser.

@@ -122,6 +122,7 @@ Second review of the plan
 Four cases came from a second reading of the plan (issue "Cases from a second
 review of the plan"). Each held. The decisions that answer them are in
 doc/decisions.rst, and each stands in signoff/pending until its part is built.
+Cases 2 to 4 are also rows of our own signoff configuration.
 
 .. list-table::
    :header-rows: 1
@@ -140,16 +141,17 @@ doc/decisions.rst, and each stands in signoff/pending until its part is built.
      - serious
      - Each flash comparator subtracts its tap on sampling capacitors, so both
        inputs sit at VCM. The flash gets a row for the common mode each comparator
-       sees.
+       sees (amended by D1 to D3).
      - flash benches (pending, shuttra:block:flash)
    * - R2
      - The noise row holds only the preamplifier. A design at 0.85 mV with 1.2 mV
        of kT/C at the latch input behind a gain of 2 has 1.04 mV in all and passes.
      - serious
-     - noise_mv_rms is the root-sum-square of the fitted sigma and the latch
-       estimate at that corner, and the optimiser uses the same sum.
-     - noise bench and a second-method check of the latch estimate (pending,
-       shuttra:bench:noise)
+     - The bench prints the root-sum-square of the fitted sigma and the latch
+       estimate at that corner, held at 1 mV by our row noise_total, and the
+       optimiser uses the same sum (amended by D4 and D7).
+     - row noise_total and a second-method check of the latch estimate (pending,
+       comparator-sg13g2:spec:noise_total)
    * - R3
      - With buffers, OUTP and OUTN return to one level while CLK is low. An
        encoder capturing then reads one code for every input, and every row of the
@@ -157,16 +159,114 @@ doc/decisions.rst, and each stands in signoff/pending until its part is built.
      - serious
      - SR latch output stage. The outputs hold the last decision through CLK low,
        the model does the same, and the decide bench reads the held value before
-       each rising edge.
-     - decide bench (pending, shuttra:bench:decide) and the model test
+       each rising edge (amended by D8).
+     - row held_outputs (pending, comparator-sg13g2:spec:held_outputs) and the
+       model test
    * - R4
      - With a constant input the outputs stay still through the measured periods.
        An SG13G2 cell printing 245 fJ leaves out 7.2 fJ for the two 5 fF loads
        alone and passes a 250 fJ limit.
      - serious
      - The energy bench drives ±1 mV changing sign every period, at 500 MHz and
-       1 GHz, as does the optimiser's energy deck.
-     - energy bench (pending, shuttra:bench:energy)
+       1 GHz, as does the optimiser's energy deck (amended by D9).
+     - row energy_toggles (pending, comparator-sg13g2:spec:energy_toggles)
+
+Review of the decisions
+-----------------------
+
+One fresh reviewer read the requirements, the plan and a first draft of
+doc/decisions.rst, and nothing else of the project. Its nine findings are below. Its
+figures come from its own short ngspice runs with the kit's PSP models, which the
+project does not keep, except where a project run is named. Each fix is now in
+doc/decisions.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss_cold the first headroom rule needs 0.159 V at the tail for 10 µA per
+       side. At VCM 0.60 V no side up to 96 µm leaves that much (0.125 V at 96 µm
+       in ``make study-headroom-sweep``), and a 96 µm side puts about 89 fF on
+       each input, which halves the flash gain behind 100 fF sampling capacitors.
+     - serious
+     - The comparator sizing raises the SG13G2 common mode, which the sampling
+       capacitors allow, or changes the first stage, after a design review of that
+       change. The studies state their drain bias.
+     - ``make study-headroom-sweep``, then comparator sizing at ss_cold (pending,
+       shuttra:headroom:input_pair)
+   * - D2
+     - A flash row "within the range the comparator was signed off at" names a
+       range that does not exist. A top-plate reset switch left the node 12 mV off
+       0.60 V and would fail a correct flash.
+     - minor
+     - Each block states a common-mode window, and the comparator's offset, delay
+       and decide benches run at its edges at ss_cold and ff_hot.
+     - flash and tree benches (pending, shuttra:case:flash_common_mode)
+   * - D3
+     - The search tree also compares against fixed levels. A level of 0.48 V on INN
+       turns its pair off at ss_cold (2.2 µA in ``make study-headroom``).
+     - serious
+     - No reference level reaches a comparator gate in any block. The tree takes
+       its levels on sampling capacitors too.
+     - tree bench at ss_cold at its lowest and highest thresholds (pending,
+       shuttra:block:search_tree)
+   * - D4
+     - kT/C over the preamplifier gain leaves out the latch's integration factor
+       4γ / ((gm/ID)·|Vthp|), about 1.2 at tt and 2.1 at ff_hot. At ff_hot a design
+       reads 0.84 mV in all and passes, where the factor gives 1.54 mV.
+     - serious
+     - Include the factor per corner from the latch pair's operating point, use the
+       two-node differential kT/C, and compare with a second method at tt, ss_cold
+       and ff_hot within 1.5×.
+     - latch noise test with trrandom current sources across the latch devices
+       (pending, shuttra:case:latch_noise)
+   * - D5
+     - "Capacitance from the netlist" is zero on the schematic, and about 0.5 fF of
+       wiring on the extracted netlist gives 1.44 mV and fails a good design.
+     - minor
+     - The deck measures each integration node's capacitance from its AC admittance
+       with CLK high and prints it.
+     - noise bench, schematic and extracted figures compared (pending,
+       shuttra:bench:noise)
+   * - D6
+     - With the latch share in the figure, the model's paired noise test either
+       differs by 15 % on a good model or compares a figure with itself.
+     - minor
+     - Drive the model with the cell's waveform scaled by total over preamplifier
+       share, and compare the model with the total.
+     - model test (pending, shuttra:model:veriloga)
+   * - D7
+     - The locked noise row is described as the preamplifier's transient sources. A
+       figure holding the latch share too would read 1.01 mV for a design whose
+       described figure is 0.80 mV.
+     - minor
+     - noise_mv_rms stays as the lock describes it. The bench prints
+       noise_total_mv_rms, held at 1 mV by our own row noise_total.
+     - row noise_total in signoff/comparator-sg13g2.toml (pending,
+       comparator-sg13g2:spec:noise_total)
+   * - D8
+     - A NAND SR latch starts from its symmetric point, 0.585 V on both outputs at
+       tt, so the read before the first rising edge is neither value and counts one
+       wrong decision on a good cell.
+     - minor
+     - Compare the read before edge k + 1 with decision k from the second decision
+       on, and state that the outputs are undefined until the first decision.
+     - row held_outputs and a measurement test with a mid-rail first read
+       (pending, comparator-sg13g2:spec:held_outputs)
+   * - D9
+     - A design too slow to resolve 1 mV within the high phase never toggles, leaves
+       out about 7.2 fJ of load charge and sits at the cheap end of the Pareto front.
+     - minor
+     - The bench prints the output rises in the measured periods and the optimiser
+       treats a missing rise as infeasible.
+     - row energy_toggles (pending, comparator-sg13g2:spec:energy_toggles) and a
+       bench test with a slowed latch tail
 
 Found while building
 --------------------
@@ -181,14 +281,14 @@ Found while building
      - Fix
      - Covered by
    * - F1
-     - The plan gives about 0.52 V of Vgs at 25 µA for ss, −40 °C. ``make
-       study-headroom`` gives 0.577 V for one side of the present diffpair (w 6 µm,
-       l 0.13 µm) and 0.52 V only at tt, −40 °C. At VCM 0.60 V that leaves 20 mV for
-       the tail, where the first headroom rule needs its saturation voltage plus
-       50 mV.
+     - The plan gives about 0.52 V of Vgs at 25 µA for ss, −40 °C and 70 to 90 mV
+       left for the tail at 0.60 V. ``make study-headroom`` gives 0.577 V for one
+       side of the present diffpair (w 6 µm, l 0.13 µm), and 0.52 V only at tt,
+       −40 °C. The model's tail saturation voltage is 0.109 to 0.134 V, so even the
+       plan's 70 to 90 mV is short of the first headroom rule (see D1).
      - serious
-     - Size the comparator's pair wider or at a lower current density and hold the
-       rule in simulation at ss_cold, not from the plan's figure.
+     - As D1. The rule is held in simulation at ss_cold, never from the plan's
+       figure.
      - comparator sizing (pending, shuttra:headroom:input_pair)
    * - F2
      - signoff's lvs fails any cell whose schematic holds no device, and a guard

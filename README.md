@@ -23,7 +23,8 @@ make test   # the tests: pytest, then make check on every kit
 | `make views KIT=sg13g2` | build/sg13g2/gds/CELL.gds and build/sg13g2/spice/CELL.spice for every primitive in kits/sg13g2.yaml |
 | `make check KIT=sg13g2` | the ring and centroid checks on the built GDS |
 | `make signoff KIT=sg13g2` | `signoff run signoff/comparator-sg13g2.toml` |
-| `make study-headroom` | the input pair headroom study at ss_cold (benches/studies/headroom.sp) |
+| `make study-headroom` | Vgs of one input pair side at ss_cold and tt (benches/studies/headroom.sp) |
+| `make study-headroom-sweep` | tail voltage left against pair width, current and common mode at ss_cold (benches/studies/headroom_sweep.sp) |
 
 ## Tools
 
