@@ -14,12 +14,7 @@ FILE_CASES = yaml.safe_load((CASES / "kit_files.yaml").read_text())
 
 
 def params(cases):
-    """One test per case, expected to fail where the case names a known fault."""
-    chosen = []
-    for case in cases:
-        marks = [pytest.mark.xfail(strict=True, reason=case["fault"])] if "fault" in case else []
-        chosen.append(pytest.param(case, id=case["name"], marks=marks))
-    return chosen
+    return [pytest.param(case, id=case["name"]) for case in cases]
 
 
 def edit(data, dotted, case):
