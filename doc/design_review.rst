@@ -298,3 +298,13 @@ Found while building
        inside diffpair on port B.
      - make check (ring check on ptap_ring), pending row
        comparator-sg13g2:lvs:ptap_ring with a tool reason
+   * - F3
+     - The kit's PCell library writes preprocessed modules under fixed names in the
+       shared temporary folder and deletes them. Two builds at once (signoff builds
+       the clean copy and each fault copy side by side) collided, and one of six
+       parallel ``python -m shuttra.views`` runs failed.
+     - minor
+     - shuttra.kit gives the PCell library a temporary folder of its own while it
+       loads.
+     - tests/test_views.py, a build with a folder blocking that file name in the
+       shared temporary folder

@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -147,7 +148,17 @@ class Technology:
             for folder in reversed(self.folders):
                 if str(folder) not in sys.path:
                     sys.path.insert(0, str(folder))
-            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+            # The kit's PCell library writes its preprocessed modules under fixed names in the
+            # temporary folder and deletes them, so two builds at once collide. Give it a folder
+            # of its own.
+            shared = tempfile.tempdir
+            with tempfile.TemporaryDirectory(prefix="sg13g2-pcells-") as private:
+                tempfile.tempdir = private
+                try:
+                    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+                finally:
+                    tempfile.tempdir = shared
             self._library = db.Library.library_by_name("SG13_dev")
             if self._library is None:
                 raise RuntimeError(f"{self.folders[0]}: library SG13_dev did not load")
