@@ -46,7 +46,6 @@ CONNECTIONS = [
     ("metal1", "via1", "metal2"),
 ]
 
-METALS = ["metal1", "metal2"]
 PINS = {"metal1": ("Metal1.pin", "Metal1.text"), "metal2": ("Metal2.pin", "Metal2.text")}
 
 # RULES
@@ -100,7 +99,6 @@ class Technology:
     layers = LAYERS
     roles = ROLES
     connections = CONNECTIONS
-    metals = METALS
     pins = PINS
     devices = DEVICES
 
@@ -110,7 +108,6 @@ class Technology:
         if not deck.is_file():
             raise FileNotFoundError(2, "missing", str(deck))
         values = json.loads(deck.read_text())["drc_rules"]
-        self.deck_rules = values
         self.rules = {name: float(values[key]) for name, key in RULE_NAMES.items()}
         self.grid = self.rules["grid"]
         self.folders = [self.path / folder for folder in PCELL_FOLDERS]
@@ -144,7 +141,9 @@ class Technology:
 
     def library(self):
         if self._library is None:
-            os.environ.setdefault("PYTHONPYCACHEPREFIX", os.path.join(os.getcwd(), "build", "pycache"))
+            # Keep the PCell modules' bytecode in our build folder, out of the kit
+            if sys.pycache_prefix is None:
+                sys.pycache_prefix = os.path.join(os.getcwd(), "build", "pycache")
             for folder in reversed(self.folders):
                 if str(folder) not in sys.path:
                     sys.path.insert(0, str(folder))
@@ -164,7 +163,7 @@ class Technology:
                 raise RuntimeError(f"{self.folders[0]}: library SG13_dev did not load")
         return self._library
 
-    def device_row(self, cell, kind, finger_width, length, fingers, origin=(0, 0)):
+    def device_row(self, cell, kind, finger_width, length, fingers):
         """Draws one diffusion of `fingers` gates with its source and drain strips.
 
         Returns the gate spans and strip spans in database units, left to right,
@@ -186,15 +185,14 @@ class Technology:
         for mark in PCELL_MARKS:
             holder.shapes(self.layer(layout, mark)).clear()
 
-        shift = db.Trans(*origin)
-        poly = db.Region(holder.shapes(self.layer(layout, "poly"))).transformed(shift)
-        diffusion = db.Region(holder.shapes(self.layer(layout, "diffusion"))).merged().transformed(shift)
-        strips = db.Region(holder.shapes(self.layer(layout, "metal1"))).merged().transformed(shift)
-        cell.insert(db.CellInstArray(holder.cell_index(), shift))
+        poly = db.Region(holder.shapes(self.layer(layout, "poly")))
+        diffusion = db.Region(holder.shapes(self.layer(layout, "diffusion"))).merged()
+        strips = db.Region(holder.shapes(self.layer(layout, "metal1"))).merged()
+        cell.insert(db.CellInstArray(holder.cell_index(), db.Trans()))
         cell.flatten(True)
 
-        gates = sorted((b.left, b.right) for b in (poly & diffusion).each_merged() for b in [b.bbox()])
-        strip_spans = sorted((b.left, b.right) for b in [s.bbox() for s in strips.each()])
+        gates = sorted((gate.bbox().left, gate.bbox().right) for gate in (poly & diffusion).each())
+        strip_spans = sorted((strip.bbox().left, strip.bbox().right) for strip in strips.each())
         if len(gates) != fingers or len(strip_spans) != fingers + 1:
             raise RuntimeError(f"PCell {device['pcell']} {params} drew {len(gates)} gates and "
                                f"{len(strip_spans)} contacted strips")
