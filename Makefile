@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check signoff test study-headroom study-headroom-sweep
+.PHONY: all venv views check signoff test
 
 all: venv
 	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
@@ -34,14 +34,9 @@ test: venv
 	for kit in $(KITS); do $(MAKE) check KIT=$$kit || exit 1; done
 
 # STUDIES
-study-headroom:
-	mkdir -p build/studies/headroom
-	cp "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/studies/headroom/
-	cd build/studies/headroom && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/headroom.sp > headroom.out 2>&1
-	grep -E '^[a-z0-9_]+ = [^ ]' build/studies/headroom/headroom.out
-
-study-headroom-sweep:
-	mkdir -p build/studies/headroom_sweep
-	cp "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/studies/headroom_sweep/
-	cd build/studies/headroom_sweep && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/headroom_sweep.sp > headroom_sweep.out 2>&1
-	grep -E '^[a-z0-9_]+ = [^ ]' build/studies/headroom_sweep/headroom_sweep.out
+# make study-headroom runs benches/studies/headroom.sp, make study-headroom-sweep headroom_sweep.sp
+study-%:
+	mkdir -p build/studies/$(subst -,_,$*)
+	cp "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/studies/$(subst -,_,$*)/
+	cd build/studies/$(subst -,_,$*) && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/$(subst -,_,$*).sp > run.out 2>&1
+	grep -E '^[a-z0-9_]+ = [^ ]' build/studies/$(subst -,_,$*)/run.out

@@ -40,6 +40,8 @@ held at 0.60 V and the body at VSS.
      - Value
    * - Vgs at 25 µA, ss, −40 °C
      - 0.577 V
+   * - Vgs at 25 µA, tt, −40 °C
+     - 0.520 V
    * - Vgs at 25 µA, tt, 27 °C
      - 0.478 V
    * - source voltage left for the tail, gate at 0.60 V
@@ -50,7 +52,7 @@ held at 0.60 V and the body at VSS.
      - 2.2 µA
 
 A hand estimate, (VCM − Vgs) / (1 + η) with a body-effect slope η of about 0.16,
-gives the same two tail figures. The plan's 0.52 V is the tt figure at −40 °C.
+gives the same two tail figures. The plan's 0.52 V matches tt at −40 °C, not ss.
 
 The common mode of 0.60 V is itself too low on SG13G2 for the first headroom rule.
 ``make study-headroom-sweep`` (benches/studies/headroom_sweep.sp) holds the drain at

@@ -283,7 +283,7 @@ Found while building
    * - F1
      - The plan gives about 0.52 V of Vgs at 25 µA for ss, −40 °C and 70 to 90 mV
        left for the tail at 0.60 V. ``make study-headroom`` gives 0.577 V for one
-       side of the present diffpair (w 6 µm, l 0.13 µm), and 0.52 V only at tt,
+       side of the present diffpair (w 6 µm, l 0.13 µm), and 0.520 V only at tt,
        −40 °C. The model's tail saturation voltage is 0.109 to 0.134 V, so even the
        plan's 70 to 90 mV is short of the first headroom rule (see D1).
      - serious

@@ -52,10 +52,18 @@ let id = -i(vd)
 meas dc vgs_tt_v when id=25u
 set vgs_tt_v = $&vgs_tt_v
 
+* TT COLD GATE VOLTAGE AT 25 UA
+option temp=-40
+dc vg 0.2 0.9 1m
+let id = -i(vd)
+meas dc vgs_tt_cold_v when id=25u
+set vgs_tt_cold_v = $&vgs_tt_cold_v
+
 * RESULTS
 echo
 echo vgs_ss_cold_v = $vgs_ss_cold_v
 echo vgs_tt_v = $vgs_tt_v
+echo vgs_tt_cold_v = $vgs_tt_cold_v
 echo tail_left_at_048_v = $tail_left_at_048_v
 echo tail_left_at_060_v = $tail_left_at_060_v
 echo id_at_048_zero_tail_a = $id_at_048_zero_tail_a

@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -143,7 +142,7 @@ class Technology:
         if self._library is None:
             # Keep the PCell modules' bytecode in our build folder, out of the kit
             if sys.pycache_prefix is None:
-                sys.pycache_prefix = os.path.join(os.getcwd(), "build", "pycache")
+                sys.pycache_prefix = str(Path(__file__).resolve().parents[2] / "build" / "pycache")
             for folder in reversed(self.folders):
                 if str(folder) not in sys.path:
                     sys.path.insert(0, str(folder))
