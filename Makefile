@@ -1,11 +1,11 @@
 KIT ?= sg13g2
-KITS := sg13g2
+KITS := sg13g2 sky130
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views check signoff test
+.PHONY: all venv views extract check signoff test
 
 all: venv
 	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
@@ -23,7 +23,17 @@ $(VENV)/installed: pyproject.toml
 views: venv
 	$(PY) -m shuttra.views --kit $(KIT)
 
-check: views
+# signoff extract writes build/extracted/CELL.spice whatever the kit, so each kit's netlists
+# move to build/KIT/extracted. A failed extraction leaves none there, and the topology check
+# then fails on the missing netlists.
+extract: views
+	rm -rf build/extracted build/$(KIT)/extracted
+	-signoff extract signoff/comparator-$(KIT).toml
+	if [ -d build/extracted ]; then mv build/extracted build/$(KIT)/extracted; fi
+
+# The topology check compares this kit with every other, so every kit is built and extracted
+check: venv
+	for kit in $(KITS); do $(MAKE) extract KIT=$$kit || exit 1; done
 	$(PY) -m shuttra.checks --kit $(KIT)
 
 signoff: views

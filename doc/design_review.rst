@@ -74,7 +74,8 @@ with its design review). None was rejected.
      - serious
      - Every issue runs .ci/run pinned to two cores and reports CPU-minutes per
        step. Ramp searches take at most 32 cycles.
-     - .ci/run prints CPU-minutes per step; each closing note gives them for a
+     - .ci/run prints CPU-minutes per step, with the two kits' signoff runs side
+       by side and each reported on its own; each closing note gives them for a
        run under ``taskset -c 0,1``
    * - B5
      - A CDF fit on 200 decisions has 9 to 12 % error on sigma, so a 0.90 mV design
@@ -308,3 +309,86 @@ Found while building
        loads.
      - tests/test_views.py, a build with a folder blocking that file name in the
        shared temporary folder
+   * - F4
+     - On SKY130 the tap kept the wide-metal spacing m1.3b (0.28 µm) from every
+       metal1 it enclosed, though that rule only holds beside metal1 wider than
+       3 µm. The ring then sat 0.025 µm further out than difftap.3 asks, and the
+       planted ring_spacing fault, two grid steps closer, passed DRC.
+     - minor
+     - A ring keeps the wide-metal spacing only where its own metal1 or the metal1
+       it encloses is wider than the kit's threshold (M1_e_w on SG13G2, 3 µm on
+       SKY130).
+     - fault ring_spacing in signoff/comparator-sky130.toml, caught by difftap.3
+   * - F5
+     - The SG13G2 pmos PCell draws the first gate's poly twice, so the device row
+       counted three gates for two fingers and refused the cell.
+     - minor
+     - shuttra.kit merges the PCell's poly before it finds the gates.
+     - pmos_device built and signed off on SG13G2
+   * - F6
+     - The SG13G2 nmos_device tap strip sat 0.21 µm from the diffusion, where its
+       pSD came within 0.18 µm of the gates (pSD.j asks 0.30 µm).
+     - minor
+     - A p+ tap keeps the pSD.j spacing from the gates as well as the diffusion
+       spacing.
+     - drc of nmos_device in signoff/comparator-sg13g2.toml
+   * - F7
+     - ``signoff extract`` writes build/extracted/CELL.spice whatever the kit, so
+       the second kit's extraction would overwrite the first kit's netlists before
+       the topology check compares them.
+     - minor
+     - ``make extract`` moves each kit's netlists to build/KIT/extracted, after
+       removing the old ones, so a failed extraction leaves the check nothing to
+       read and it fails.
+     - fault schematic_one_kit, and the topology check's missing-netlist test
+   * - F8
+     - A helper probed both kits' cells at edge sizes through ``signoff run --only
+       drc,lvs,pex``. On SG13G2 a device cell with one finger failed M1.d, since
+       its lone gate landing of 0.26 by 0.26 µm holds 0.068 µm² of metal1 against
+       0.09 µm².
+     - minor
+     - A lone gate contact's strap grows sideways to the kit's least metal1 area.
+       On SKY130 the gate landing itself meets m1.6.
+     - the probe, rerun at one finger on both kits
+   * - F9
+     - The same probe found Cnt.b1 on SG13G2 at tap widths of 1.66 µm and more,
+       where the ring's contact arrays pass four rows and four columns and need
+       0.20 µm spacing.
+     - minor
+     - SG13G2 taps space their contacts by Cnt_b1 wherever an array would pass
+       Cnt_b1_nr in both directions.
+     - the probe, rerun at a tap width of 1.7 µm on both kits
+   * - F10
+     - The loader set no greatest finger width, and a device cell's one tap strip
+       left the far end of a finger out of latch-up reach: LU.a on SG13G2 at
+       19.525 µm, Magic's LU.2 and LU.3 on SKY130 at 14.55 and 14.6 µm.
+     - minor
+     - A finger may run the kit's latch-up distance less 1 µm from its tap, twice
+       that in the diffpair whose ring taps both ends.
+     - tests/cases/kit_cases.yaml, one grid step over and at the greatest width;
+       the probe, rerun at 14 µm on SKY130
+   * - F11
+     - The loader took any pattern with as many A units as B units, and ABAB (or
+       AB) repeated along one row leaves the two centroids one unit apart. DRC and
+       LVS pass such a pair and only the centroid check fails it.
+     - minor
+     - The loader refuses a pattern whose repeated row does not put both
+       centroids on one place.
+     - tests/cases/kit_cases.yaml, ABAB refused
+   * - F12
+     - The loader took a diffpair of pmos devices inside the ptap ring, whose
+       n-well then reaches no tap. LVS failed on both kits with an unmatched well
+       net, and DRC with latch-up and n-well tap rules.
+     - minor
+     - The loader refuses a ring type that does not suit the device. Until the
+       nwell ring is drawn only nmos diffpairs are accepted.
+     - tests/cases/kit_cases.yaml, a pmos diffpair refused at its ring
+   * - F13
+     - The probe and a test found that the least ring inside the loader accepts,
+       the least diffusion width of 0.15 µm, breaks the tap spacing across it on
+       both kits (Act.b, pSD.b and pSD.l on SG13G2, difftap.3, li.3 and psdm.1 on
+       SKY130).
+     - minor
+     - Not mended here. The issue on checks and loader limits asks for the least
+       opening from the kit's rules.
+     - tests/test_kit.py, a listed miss until that issue is done

@@ -5,14 +5,16 @@ import pytest
 
 from cases import layouts
 from shuttra.checks import centroid, layout, ring
-from shuttra.kit import ROOT, load
+from shuttra.kit import KITS, ROOT, load
+from shuttra.kit.geometry import um
+from shuttra.views import spice
 
-STEP = 5  # the SG13G2 grid in database units
+STEP = 5  # the grid of both kits in database units
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return load("sg13g2")
+@pytest.fixture(scope="module", params=KITS)
+def kit(request):
+    return load(request.param)
 
 
 def verdict(kit, path, check, cell="diffpair"):
@@ -26,6 +28,10 @@ def fails(result, *words):
     assert not result.ok, result.line()
     for word in words:
         assert word in result.text, result.line()
+
+
+def test_grid_is_one_step(kit):
+    assert um(kit.tech.grid) == STEP
 
 
 # CLEAN CELLS
@@ -49,8 +55,8 @@ def test_ring_gap_of_one_grid_step_is_open(kit, tmp_path, cell):
     fails(verdict(kit, path, ring, cell), "ring open", "broken at")
 
 
-def test_gap_in_the_tap_diffusion_alone_is_open(kit, tmp_path):
-    path = layouts.ring_gap(kit, tmp_path / "diffpair.gds", roles=["diffusion"])
+def test_gap_in_the_tap_alone_is_open(kit, tmp_path):
+    path = layouts.ring_gap(kit, tmp_path / "diffpair.gds", roles=["tap"])
     fails(verdict(kit, path, ring), "ring open")
 
 
@@ -134,23 +140,41 @@ def command(*args):
     return run.returncode, run.stdout + run.stderr
 
 
+def layout_lines(out):
+    """The lines of the ring and centroid checks and of cells not read; tests/test_topology.py
+    covers the topology check."""
+    return [line for line in out.splitlines() if line.split()[1:2] != ["topology"]]
+
+
 @pytest.fixture
-def gds(kit, tmp_path):
+def build(kit, tmp_path):
+    """A build folder holding the kit's clean cells in KIT/gds, and every kit's schematics in
+    KIT/spice and again in KIT/extracted, so that the topology check passes and the layout
+    checks alone decide."""
+    gds = tmp_path / kit.name / "gds"
+    gds.mkdir(parents=True)
     for cell in kit.primitives:
-        layouts.clean(kit, tmp_path / f"{cell}.gds", cell)
+        layouts.clean(kit, gds / f"{cell}.gds", cell)
+    for other in map(load, KITS):
+        for folder in ("spice", "extracted"):
+            views = tmp_path / other.name / folder
+            views.mkdir(parents=True)
+            for cell in other.primitives:
+                (views / f"{cell}.spice").write_text(spice.render(other, cell))
     return tmp_path
 
 
-def test_command_passes_the_clean_cells(gds):
-    code, out = command("--kit", "sg13g2", "--gds", gds)
+def test_command_passes_the_clean_cells(kit, build):
+    code, out = command("--kit", kit.name, "--build", build)
     assert code == 0, out
-    lines = out.splitlines()
-    assert len(lines) == 3 and all(line.startswith("PASS") for line in lines), out
+    found = [line.split()[:3] for line in layout_lines(out)]
+    assert found == [["PASS", "ring", "diffpair"], ["PASS", "centroid", "diffpair"],
+                     ["PASS", "ring", "ptap_ring"]], out
 
 
-def test_command_fails_a_missing_gds(gds):
-    (gds / "diffpair.gds").unlink()
-    code, out = command("--kit", "sg13g2", "--gds", gds)
+def test_command_fails_a_missing_gds(kit, build):
+    (build / kit.name / "gds" / "diffpair.gds").unlink()
+    code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
     assert "FAIL ring diffpair" in out and "FAIL centroid diffpair" in out, out
     assert "no such GDS file" in out
@@ -158,28 +182,46 @@ def test_command_fails_a_missing_gds(gds):
 
 
 @pytest.mark.parametrize("garble", ["noise", "truncated", "empty"])
-def test_command_fails_a_garbled_gds(gds, garble):
-    path = gds / "diffpair.gds"
+def test_command_fails_a_garbled_gds(kit, build, garble):
+    path = build / kit.name / "gds" / "diffpair.gds"
     data = {"noise": b"GDS? no\x00\x01" * 40, "truncated": path.read_bytes()[:1000], "empty": b""}[garble]
     path.write_bytes(data)
-    code, out = command("--kit", "sg13g2", "--gds", gds)
+    code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
     assert "FAIL ring diffpair" in out and "not a readable GDS" in out, out
 
 
-def test_command_fails_a_gds_without_its_top_cell(kit, gds):
+# A device cell has no ring and no matched pair, so only a GDS that does not read makes a line
+@pytest.mark.parametrize("cell", ["nmos_device", "pmos_device"])
+@pytest.mark.parametrize("garble, says", [("missing", "no such GDS file"), ("noise", "not a readable GDS")])
+def test_command_fails_a_device_cell_not_read(kit, build, cell, garble, says):
+    path = build / kit.name / "gds" / f"{cell}.gds"
+    if garble == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(b"GDS? no\x00\x01" * 40)
+    code, out = command("--kit", kit.name, "--build", build)
+    assert code != 0
+    failed = [line for line in layout_lines(out) if line.startswith("FAIL")]
+    assert len(failed) == 1 and failed[0].startswith(f"FAIL read {cell} gds: cannot read"), out
+    assert says in failed[0], out
+
+
+def test_command_fails_a_gds_without_its_top_cell(kit, build):
     layout = kit.tech.new_layout()
     layout.create_cell("other")
-    layout.write(str(gds / "ptap_ring.gds"))
-    code, out = command("--kit", "sg13g2", "--gds", gds)
+    layout.write(str(build / kit.name / "gds" / "ptap_ring.gds"))
+    code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
     assert "FAIL ring ptap_ring" in out and "no cell named ptap_ring" in out, out
 
 
-def test_command_fails_a_missing_folder(tmp_path):
-    code, out = command("--kit", "sg13g2", "--gds", tmp_path / "absent")
+def test_command_fails_a_missing_folder(kit, tmp_path):
+    code, out = command("--kit", kit.name, "--build", tmp_path, "--gds", tmp_path / "absent")
     assert code != 0
-    assert "PASS" not in out and out.count("no such GDS file") == 3, out
+    lines = layout_lines(out)
+    assert len(lines) == 5 and all(line.startswith("FAIL") for line in lines), out
+    assert out.count("no such GDS file") == 5, out
 
 
 def test_command_fails_a_kit_error():

@@ -5,8 +5,7 @@ import pytest
 import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
-LOCKED = ROOT / "signoff" / "comparator-sg13g2.limits.toml"
-KIT = ROOT / "kits" / "sg13g2.yaml"
+KITS = {"sg13g2": "ihp-sg13g2", "sky130": "sky130"}
 
 # Supply and temperature of each locked corner, named by their keys in the YAML
 CORNERS = {
@@ -19,11 +18,19 @@ CORNERS = {
     "fs_low": ("minimum", "nominal"),
 }
 TEMPERATURES = {"minimum": -40, "nominal": 27, "maximum": 125}
+SUPPLIES = {
+    "sg13g2": {"minimum": 1.08, "nominal": 1.20, "maximum": 1.32},
+    "sky130": {"minimum": 1.62, "nominal": 1.80, "maximum": 1.98},
+}
 
 
-def read(locked_path=LOCKED, kit_path=KIT):
-    locked = tomllib.loads(locked_path.read_text())
-    specification = yaml.safe_load(kit_path.read_text())["specification"]
+def lock(kit):
+    return ROOT / "signoff" / f"comparator-{kit}.limits.toml"
+
+
+def read(kit, locked_path=None):
+    locked = tomllib.loads((locked_path or lock(kit)).read_text())
+    specification = yaml.safe_load((ROOT / "kits" / f"{kit}.yaml").read_text())["specification"]
     return locked, specification
 
 
@@ -68,12 +75,21 @@ def mismatches(locked, specification):
 
 # THE KIT AGAINST THE LOCK
 
-def test_kit_matches_lock():
-    assert mismatches(*read()) == []
+@pytest.mark.parametrize("kit", KITS)
+def test_kit_matches_lock(kit):
+    assert mismatches(*read(kit)) == []
 
 
-def test_temperatures_span_the_plan():
-    _, specification = read()
+@pytest.mark.parametrize("kit", KITS)
+def test_lock_names_the_signoff_kit(kit):
+    locked, _ = read(kit)
+    assert locked["kit"] == KITS[kit]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_supplies_and_temperatures_span_the_plan(kit):
+    _, specification = read(kit)
+    assert specification["supply_v"] == SUPPLIES[kit]
     assert specification["temperature_c"] == TEMPERATURES
 
 
@@ -87,7 +103,12 @@ def locked_corner(locked, name):
     return next(entry for entry in locked["corner"] if entry["name"] == name)
 
 
-# Each change edits one side, and names the lines the comparison must then print
+def increase(entry, key, step):
+    entry[key] = round(entry[key] + step, 6)
+
+
+# Each change edits one side, and names the lines the comparison must then print.
+# Supplies move from each kit's own values, so every change runs on both kits.
 CHANGES = [
     pytest.param(lambda locked, spec: spec["limits"]["delay"].update(max=700.5),
                  ["limit delay max"], id="yaml_max_larger"),
@@ -109,9 +130,9 @@ CHANGES = [
                  ["limit noise"], id="yaml_row_missing"),
     pytest.param(lambda locked, spec: locked["spec"].remove(locked_row(locked, "noise")),
                  ["limit noise"], id="lock_row_missing"),
-    pytest.param(lambda locked, spec: spec["supply_v"].update(nominal=1.25),
+    pytest.param(lambda locked, spec: increase(spec["supply_v"], "nominal", 0.05),
                  ["corner tt vdd"], id="yaml_supply_larger"),
-    pytest.param(lambda locked, spec: locked_corner(locked, "ss_cold").update(vdd=1.1),
+    pytest.param(lambda locked, spec: increase(locked_corner(locked, "ss_cold"), "vdd", 0.02),
                  ["corner ss_cold vdd"], id="lock_supply_larger"),
     pytest.param(lambda locked, spec: spec["temperature_c"].update(minimum=-30),
                  ["corner ff_cold temp", "corner ss_cold temp"], id="yaml_cold_warmer"),
@@ -122,29 +143,33 @@ CHANGES = [
 ]
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("change, names", CHANGES)
-def test_comparison_finds_change(change, names):
-    locked, specification = read()
+def test_comparison_finds_change(kit, change, names):
+    locked, specification = read(kit)
     change(locked, specification)
     found = mismatches(locked, specification)
     assert len(found) == len(names), found
     assert all(any(line.startswith(name) for line in found) for name in names), found
 
 
-def test_garbled_lock_fails(tmp_path):
-    garbled = tmp_path / "comparator-sg13g2.limits.toml"
+@pytest.mark.parametrize("kit", KITS)
+def test_garbled_lock_fails(kit, tmp_path):
+    garbled = tmp_path / lock(kit).name
     garbled.write_text('[[spec]]\nname = "offset"\nmax = \n')
     with pytest.raises(tomllib.TOMLDecodeError):
-        read(locked_path=garbled)
+        read(kit, garbled)
 
 
-def test_missing_lock_fails(tmp_path):
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_lock_fails(kit, tmp_path):
     with pytest.raises(FileNotFoundError):
-        read(locked_path=tmp_path / "comparator-sg13g2.limits.toml")
+        read(kit, tmp_path / lock(kit).name)
 
 
-def test_lock_without_rows_fails():
-    locked, specification = read()
+@pytest.mark.parametrize("kit", KITS)
+def test_lock_without_rows_fails(kit):
+    locked, specification = read(kit)
     del locked["spec"]
     with pytest.raises(KeyError):
         mismatches(locked, specification)

@@ -2,22 +2,58 @@ import os
 import subprocess
 import sys
 
+import klayout.db as db
+import pytest
+
 from shuttra.kit import ROOT
 
+# Device models and finger parameter of each kit
+KITS = {
+    "sg13g2": ({"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}, "ng"),
+    "sky130": ({"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}, "nf"),
+}
 
-def build(tmp_path, environment):
+# Kind of each cell's devices; the ring alone has none
+CELLS = {"diffpair": "nmos", "ptap_ring": None, "nmos_device": "nmos", "pmos_device": "pmos"}
+
+
+def build(tmp_path, environment, kit="sg13g2"):
     return subprocess.run(
-        [sys.executable, "-m", "shuttra.views", "--kit", "sg13g2", "--out", str(tmp_path / "out")],
+        [sys.executable, "-m", "shuttra.views", "--kit", kit, "--out", str(tmp_path / "out")],
         cwd=ROOT, env=environment, capture_output=True, text=True,
     )
 
 
-def test_views_build_every_primitive(tmp_path):
-    done = build(tmp_path, os.environ)
+@pytest.fixture(scope="module", params=KITS)
+def views(request, tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp(request.param)
+    done = build(tmp_path, os.environ, request.param)
     assert done.returncode == 0, done.stderr
-    for cell in ("diffpair", "ptap_ring"):
-        assert (tmp_path / "out" / "sg13g2" / "gds" / f"{cell}.gds").stat().st_size > 0
-        assert ".subckt " + cell in (tmp_path / "out" / "sg13g2" / "spice" / f"{cell}.spice").read_text()
+    return request.param, tmp_path / "out" / request.param
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_views_build_every_primitive(views, cell):
+    _, out = views
+    layout = db.Layout()
+    layout.read(str(out / "gds" / f"{cell}.gds"))
+    assert [top.name for top in layout.top_cells()] == [cell]
+    assert not layout.top_cell().bbox().empty()
+    spice = (out / "spice" / f"{cell}.spice").read_text()
+    assert spice.startswith(f".subckt {cell} ")
+    assert ("\nX" in spice) == bool(CELLS[cell])
+
+
+@pytest.mark.parametrize("cell", [cell for cell, kind in CELLS.items() if kind])
+def test_spice_uses_the_kit_models_and_finger_parameter(views, cell):
+    kit, out = views
+    models, fingers = KITS[kit]
+    devices = [line.split() for line in (out / "spice" / f"{cell}.spice").read_text().splitlines()
+               if line.startswith("X")]
+    assert devices
+    for words in devices:
+        assert words[5] == models[CELLS[cell]], words
+        assert [word.split("=")[0] for word in words[6:]] == ["w", "l", fingers], words
 
 
 # A folder where the kit's PCell library would write its preprocessed module makes

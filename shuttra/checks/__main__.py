@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from shuttra.checks import Result, centroid, layout, ring
-from shuttra.kit import KitError, load
+from shuttra.checks import Result, centroid, layout, ring, topology
+from shuttra.kit import KITS, KitError, load
 
 CHECKS = [ring, centroid]
 
@@ -30,13 +30,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shuttra.checks")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--gds", help="folder of CELL.gds files (default build/KIT/gds)")
+    parser.add_argument("--build", default="build",
+                        help="folder holding KIT/spice and KIT/extracted of every kit, for the topology check")
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
     except KitError as error:
         print(Result(False, "kit", args.kit, "load", str(error)).line())
         return 1
-    results = run(kit, args.gds or Path("build") / kit.name / "gds")
+    results = run(kit, args.gds or Path(args.build) / kit.name / "gds")
+
+    # TOPOLOGY AGAINST THE OTHER KITS
+    others = []
+    for name in sorted(set(KITS) - {kit.name}):
+        try:
+            others.append(load(name))
+        except KitError as error:
+            results.append(Result(False, topology.NAME, name, "load", str(error)))
+    results += topology.check(kit, args.build, others)
     for result in results:
         print(result.line())
     return 0 if all(result.ok for result in results) else 1

@@ -63,8 +63,8 @@ class View:
 class Nets:
     """Nets through the kit's connections and label texts.
 
-    Diffusion joins nothing: a row's diffusion would short its sources and drains,
-    and a tap's would join the ring to every device bulk.
+    Diffusion and taps join nothing: a row's diffusion would short its sources and
+    drains, and a tap's would join the ring to every device bulk.
     """
 
     KEPT = ("gate", "poly", "metal1", "metal2")
@@ -81,7 +81,7 @@ class Nets:
             return layers[role]
 
         for lower, cut, upper in tech.connections:
-            if "diffusion" in (lower, upper):
+            if lower in ("diffusion", "tap"):
                 continue
             l2n.connect(polygons(lower), polygons(cut))
             l2n.connect(polygons(cut), polygons(upper))

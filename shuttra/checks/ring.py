@@ -7,7 +7,7 @@ NAME = "ring"
 
 # Each ring type: what its tap is made of, and how to find it
 TAPS = {
-    "ptap": ("diffusion under pimplant", lambda view: view.region("diffusion") & view.region("pimplant")),
+    "ptap": ("tap diffusion under pimplant", lambda view: view.region("tap") & view.region("pimplant")),
 }
 
 # How far (in grid steps) an open loop is grown to find where it is broken

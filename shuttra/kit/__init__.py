@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-KITS = {"sg13g2": "shuttra.kit.sg13g2", "sky130": None}
+KITS = {"sg13g2": "shuttra.kit.sg13g2", "sky130": "shuttra.kit.sky130"}
 ROOT = Path(__file__).resolve().parents[2]
 
 
@@ -159,8 +159,6 @@ def load(kit, root=ROOT):
     reader.mapping(data, "", TOP_KEYS)
 
     name = reader.text(data["kit"], "kit", KITS)
-    if KITS[name] is None:
-        reader.fail("kit", f"{name} has no technology module yet")
     signoff_kit = reader.text(data["signoff_kit"], "signoff_kit")
     path = Path(os.path.expandvars(reader.text(data["path"], "path")))
     if not path.is_dir():

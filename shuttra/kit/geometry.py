@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 GRID = 5
@@ -9,6 +11,10 @@ def um(value):
 
 def snap(value, grid=GRID):
     return int(round(value / grid)) * grid
+
+
+def snap_up(value, grid=GRID):
+    return int(math.ceil(value / grid - 1e-9)) * grid
 
 
 def box(left, bottom, right, top):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from shuttra.kit.geometry import box, cut_row, um
+from shuttra.kit.geometry import box, cut_row, snap_up, um
+from shuttra.kit.technology import Row, TechnologyBase
 
 SIGNOFF_KIT = "ihp-sg13g2"
 TECHNOLOGY_NAME = "sg13g2"
@@ -29,6 +30,7 @@ LAYERS = {
 
 ROLES = {
     "diffusion": "Activ",
+    "tap": "Activ",
     "poly": "GatPoly",
     "contact": "Cont",
     "metal1": "Metal1",
@@ -42,6 +44,7 @@ ROLES = {
 CONNECTIONS = [
     ("poly", "contact", "metal1"),
     ("diffusion", "contact", "metal1"),
+    ("tap", "contact", "metal1"),
     ("metal1", "via1", "metal2"),
 ]
 
@@ -65,9 +68,15 @@ RULE_NAMES = {
     "pimplant.width": "pSD_a",
     "pimplant.diffusion_enclosure": "pSD_c1",
     "pimplant.ndiffusion_space": "pSD_d",
+    "pimplant.ngate_space": "pSD_j",
+    "nwell.width": "NW_a",
+    "nwell.ntap_enclosure": "NW_e",
+    "nwell.ptap_space": "NW_f",
     "metal1.width": "M1_a",
+    "metal1.area": "M1_d",
     "metal1.space": "M1_b",
     "metal1.wide_space": "M1_e",
+    "metal1.wide_width": "M1_e_w",
     "metal1.contact_endcap": "M1_c1",
     "via1.size": "V1_a",
     "via1.space": "V1_b",
@@ -75,12 +84,17 @@ RULE_NAMES = {
     "metal2.width": "Mn_a",
     "metal2.space": "Mn_b",
     "via1.metal2_endcap": "Vn_c1",
-    "latchup.tie_distance": "LU_b",
+    "latchup.ptap_distance": "LU_b",
+    "latchup.ntap_distance": "LU_a",
+    "contact.array_space": "Cnt_b1",
+    "contact.array_count": "Cnt_b1_nr",
 }
 
 DEVICES = {
     "nmos": {"model": "sg13_lv_nmos", "pcell": "nmos", "min_length": 0.13, "min_width": 0.15},
+    "pmos": {"model": "sg13_lv_pmos", "pcell": "pmos", "min_length": 0.13, "min_width": 0.15},
 }
+FINGERS_PARAMETER = "ng"
 
 # The IHP PCells draw no contacts on a finger under 0.3 um that is no multiple of 10 nm.
 CONTACTED_FINGER = 0.30
@@ -93,13 +107,16 @@ DECK_RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 PCELL_FOLDERS = ["libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python"]
 
 
-class Technology:
+class Technology(TechnologyBase):
     name = TECHNOLOGY_NAME
     layers = LAYERS
     roles = ROLES
+    marks = PCELL_MARK_LAYERS
     connections = CONNECTIONS
     pins = PINS
     devices = DEVICES
+    fingers_parameter = FINGERS_PARAMETER
+    dbu = DBU
 
     def __init__(self, path):
         self.path = Path(path)
@@ -125,18 +142,36 @@ class Technology:
                         f"{int(CONTACTED_STEP * 1000)} nm, where the kit's PCell draws no contacts")
         return None
 
+    # SIZES OF THE DRAWN STACKS
+
+    def gate_contact_reach(self):
+        """Least distance from a row's diffusion edge to the centre of a gate contact beyond it."""
+        r = self.rules
+        half_landing = um(r["contact.size"]) // 2 + um(r["metal1.contact_endcap"])
+        half_pad = um(r["contact.size"]) // 2 + um(r["contact.poly_enclosure"])
+        reach = max(
+            um(r["metal1.space"]) + half_landing,
+            um(r["poly_contact.diffusion_space"]) + um(r["contact.size"]) // 2,
+            um(r["poly.diffusion_space"]) + half_pad,
+        )
+        return snap_up(reach)
+
+    def keep_out(self, kind, wide):
+        """How far a tap of `kind` keeps from each layer of what it encloses; `wide` when the
+        kit's wide-metal spacing holds between their metal1."""
+        r = self.rules
+        if kind == "p":
+            diffusion = max(r["diffusion.space"], r["pimplant.ndiffusion_space"] + r["pimplant.diffusion_enclosure"])
+            gate = r["pimplant.ngate_space"] + r["pimplant.diffusion_enclosure"]
+            gaps = [("diffusion", diffusion), ("gate", gate), ("nwell", r["nwell.ptap_space"])]
+        else:
+            gaps = [("diffusion", r["diffusion.space"]), ("pimplant", r["pimplant.ndiffusion_space"])]
+        return gaps + [
+            ("metal1", r["metal1.wide_space"] if wide else r["metal1.space"]),
+            ("poly", r["poly.diffusion_space"]),
+        ]
+
     # LAYOUT
-
-    def new_layout(self):
-        layout = db.Layout()
-        layout.dbu = DBU
-        layout.technology_name = TECHNOLOGY_NAME
-        return layout
-
-    def layer(self, layout, name):
-        name = self.roles.get(name, name)
-        number, datatype = self.layers[name] if name in self.layers else PCELL_MARK_LAYERS[name]
-        return layout.layer(number, datatype)
 
     def library(self):
         if self._library is None:
@@ -184,7 +219,7 @@ class Technology:
         for mark in PCELL_MARKS:
             holder.shapes(self.layer(layout, mark)).clear()
 
-        poly = db.Region(holder.shapes(self.layer(layout, "poly")))
+        poly = db.Region(holder.shapes(self.layer(layout, "poly"))).merged()
         diffusion = db.Region(holder.shapes(self.layer(layout, "diffusion"))).merged()
         strips = db.Region(holder.shapes(self.layer(layout, "metal1"))).merged()
         cell.insert(db.CellInstArray(holder.cell_index(), db.Trans()))
@@ -197,49 +232,37 @@ class Technology:
                                f"{len(strip_spans)} contacted strips")
         return Row(gates, strip_spans, diffusion.bbox())
 
-    def stack(self, cell, x, y, cut, layers):
-        """A square cut centred at (x, y) and a square of each (layer, enclosure) around it."""
-        half = um(self.rules[f"{cut}.size"]) // 2
-        squares = {}
-        for layer, enclosure in [(cut, 0)] + layers:
-            reach = half + um(enclosure)
-            squares[layer] = box(x - reach, y - reach, x + reach, y + reach)
-            cell.shapes(self.layer(cell.layout(), layer)).insert(squares[layer])
-        return squares
-
     def poly_contact(self, cell, x, y):
         """Poly pad with one contact; returns its metal1 landing."""
         r = self.rules
         layers = [("poly", r["contact.poly_enclosure"]), ("metal1", r["metal1.contact_endcap"])]
         return self.stack(cell, x, y, "contact", layers)["metal1"]
 
-    def via1(self, cell, x, y):
-        r = self.rules
-        self.stack(cell, x, y, "via1", [("metal1", r["via1.metal1_endcap"]), ("metal2", r["via1.metal2_endcap"])])
-
-    def tap(self, cell, region, cut_areas):
-        """P+ tap diffusion over `region`, strapped in metal1, with cuts packed in each of `cut_areas`."""
+    def tap(self, cell, region, cut_areas, kind="p"):
+        """A p+ tap, or an n+ tap in its n-well, over `region`, strapped in metal1, with cuts
+        packed in each of `cut_areas`."""
         layout = cell.layout()
         r = self.rules
-        cell.shapes(self.layer(layout, "diffusion")).insert(region)
-        cell.shapes(self.layer(layout, "pimplant")).insert(region.sized(um(r["pimplant.diffusion_enclosure"])))
+        cell.shapes(self.layer(layout, "tap")).insert(region)
+        if kind == "p":
+            cell.shapes(self.layer(layout, "pimplant")).insert(region.sized(um(r["pimplant.diffusion_enclosure"])))
+        else:
+            for polygon in region.each():
+                self.well(cell, polygon.bbox(), um(r["nwell.ntap_enclosure"]))
         cell.shapes(self.layer(layout, "metal1")).insert(region)
         cuts = self.layer(layout, "contact")
         for area in cut_areas:
-            for cut in cut_row(area, um(r["contact.size"]), um(r["contact.space"])):
+            for cut in self.contact_array(area):
                 cell.shapes(cuts).insert(cut)
 
-    def label(self, cell, metal, shape, text):
-        layout = cell.layout()
-        pin, note = self.pins[metal]
-        cell.shapes(self.layer(layout, pin)).insert(shape)
-        centre = shape.center()
-        cell.shapes(self.layer(layout, note)).insert(db.Text(text, db.Trans(centre.x, centre.y)))
-
-
-class Row:
-    def __init__(self, gates, strips, diffusion):
-        self.gates = gates
-        self.strips = strips
-        self.diffusion = diffusion
-
+    def contact_array(self, area):
+        """Contacts packed in `area`, spaced wider where the array would pass the kit's
+        count in both directions."""
+        r = self.rules
+        size, count = um(r["contact.size"]), r["contact.array_count"]
+        cuts = cut_row(area, size, um(r["contact.space"]))
+        columns = len({cut.left for cut in cuts})
+        rows = len({cut.bottom for cut in cuts})
+        if columns > count and rows > count:
+            cuts = cut_row(area, size, um(r["contact.array_space"]))
+        return cuts

@@ -29,20 +29,12 @@ def nets(pattern, fingers, dummies):
 
 def build(kit, params, layout, cell):
     tech = kit.tech
-    r = tech.rules
     gates_net, strips_net = nets(params["pattern"], params["fingers"], params["dummies"])
     row = tech.device_row(cell, params["device"], params["finger_width"], params["length"], len(gates_net))
     bottom, top = row.diffusion.bottom, row.diffusion.top
 
     # GATE CONTACTS
-    half_landing = um(r["contact.size"]) // 2 + um(r["metal1.contact_endcap"])
-    half_pad = um(r["contact.size"]) // 2 + um(r["contact.poly_enclosure"])
-    reach = max(
-        um(r["metal1.space"]) + half_landing,
-        um(r["poly_contact.diffusion_space"]) + um(r["contact.size"]) // 2,
-        um(r["poly.diffusion_space"]) + half_pad,
-    )
-    reach = snap(reach + 2)
+    reach = tech.gate_contact_reach()
     landings = {"GA": [], "GB": [], "B": []}
     poly = tech.layer(layout, "poly")
     for (left, right), net in zip(row.gates, gates_net):
@@ -74,8 +66,8 @@ def build(kit, params, layout, cell):
         tech.via1(cell, snap((left + right) // 2), snap(track.center().y))
 
     # RING
-    inner = rings.clearance(tech, cell)
     width = um(kit.primitives["ptap_ring"]["tap_width"])
+    inner = rings.clearance(tech, cell, width)
     sides = rings.draw(tech, cell, inner, width)
     for spot in landings["B"]:
         if spot.center().x < row.diffusion.center().x:

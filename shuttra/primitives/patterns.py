@@ -10,6 +10,13 @@ def problem(pattern, fingers):
     step = FINGERS_PER_UNIT * pattern.count("A")
     if fingers % step:
         return "fingers", f"{fingers} fingers per device cannot be split by {pattern} (needs a multiple of {step})"
+
+    # The row repeats the pattern, and the two devices must share one centroid
+    row = units(pattern, fingers)
+    offset = sum(i if letter == "A" else -i for i, letter in enumerate(row))
+    if offset:
+        return "pattern", (f"{pattern} repeated to {fingers} fingers per device puts the centroid of A "
+                           f"{offset / (len(row) / 2):+g} units from that of B")
     return None
 
 

@@ -3,26 +3,33 @@ import klayout.db as db
 from shuttra.kit.geometry import box, snap, um
 
 
-def clearance(tech, cell):
-    """The smallest box a ring may enclose around what `cell` holds, by the kit's spacing rules."""
-    layout = cell.layout()
-    r = tech.rules
-    diffusion_gap = max(r["diffusion.space"], r["pimplant.ndiffusion_space"] + r["pimplant.diffusion_enclosure"])
-    reach = [
-        ("diffusion", diffusion_gap),
-        ("metal1", max(r["metal1.space"], r["metal1.wide_space"])),
-        ("poly", r["poly.diffusion_space"]),
-    ]
+def clearance(tech, cell, width, kind="p"):
+    """The smallest box a tap of `kind` and `width` may enclose around what `cell` holds,
+    by the kit's spacing rules."""
     inner = db.Box()
-    for layer, gap in reach:
-        shapes = db.Region(cell.begin_shapes_rec(tech.layer(layout, layer)))
+    for layer, gap in tech.keep_out(kind, wide(tech, cell, width)):
+        shapes = region(tech, cell, layer)
         if not shapes.is_empty():
             inner += shapes.bbox().enlarged(um(gap), um(gap))
     return box(snap(inner.left - 2), snap(inner.bottom - 2), snap(inner.right + 2), snap(inner.top + 2))
 
 
-def draw(tech, cell, inner, width):
-    """A closed p+ tap loop of `width` around `inner`, contacted all round; returns its four sides."""
+def wide(tech, cell, width):
+    """Whether the kit's wide-metal spacing holds between the ring's metal1 and what it encloses."""
+    least = um(tech.rules["metal1.wide_width"])
+    inner = region(tech, cell, "metal1").merged()
+    return width > least or not inner.sized(-(least // 2 + 1)).is_empty()
+
+
+def region(tech, cell, role):
+    """The shapes of `role` in `cell`, where the role "gate" is poly over diffusion."""
+    if role == "gate":
+        return region(tech, cell, "poly") & region(tech, cell, "diffusion")
+    return db.Region(cell.begin_shapes_rec(tech.layer(cell.layout(), role)))
+
+
+def draw(tech, cell, inner, width, kind="p"):
+    """A closed tap loop of `kind` and `width` around `inner`, contacted all round; returns its four sides."""
     r = tech.rules
     outer = inner.enlarged(width, width)
     loop = db.Region(outer) - db.Region(inner)
@@ -32,7 +39,7 @@ def draw(tech, cell, inner, width):
     bottom = box(outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - inset)
     left = box(outer.left + inset, bottom.top + space, inner.left - inset, top.bottom - space)
     right = box(inner.right + inset, bottom.top + space, outer.right - inset, top.bottom - space)
-    tech.tap(cell, loop, [top, bottom, left, right])
+    tech.tap(cell, loop, [top, bottom, left, right], kind)
     return {
         "bottom": box(outer.left, outer.bottom, outer.right, inner.bottom),
         "top": box(outer.left, inner.top, outer.right, outer.top),

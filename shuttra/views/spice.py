@@ -16,4 +16,5 @@ def render(kit, cell, root=ROOT):
     environment.filters["um"] = lambda value: f"{round(value, 6):g}u"
     template = environment.get_template(f"{cell}.spice.j2")
     models = {kind: device["model"] for kind, device in kit.tech.devices.items()}
-    return template.render(kit=kit.name, models=models, **kit.primitives[cell])
+    return template.render(kit=kit.name, models=models, fingers_parameter=kit.tech.fingers_parameter,
+                           **kit.primitives[cell])

@@ -1,3 +1,9 @@
+# Each case edits one key of a good kit and runs on every kit, or only on those named
+# under kits. A mapping under a kit's name gives that kit its own fields, where the
+# kits' limits differ. A case with least is one grid step (or one finger) under that
+# limit, a case with most one grid step over it, and a second test loads the kit with
+# the key at that limit, which must pass.
+
 # MISSING AND UNKNOWN KEYS
 - name: top_missing
   key: path
@@ -83,6 +89,44 @@
   names: primitives.ptap_ring.tap_width
   says: missing
 
+- name: device_cell_missing
+  key: primitives.pmos_device
+  delete: true
+  names: primitives.pmos_device
+  says: missing
+
+- name: nmos_device_key_missing
+  key: primitives.nmos_device.length
+  delete: true
+  names: primitives.nmos_device.length
+  says: missing
+
+- name: pmos_device_key_missing
+  key: primitives.pmos_device.fingers
+  delete: true
+  names: primitives.pmos_device.fingers
+  says: missing
+
+# A device cell's kind is fixed by its name, so it takes no device key
+- name: nmos_device_device_unknown
+  key: primitives.nmos_device.device
+  value: pmos
+  names: primitives.nmos_device.device
+  says: unknown
+
+- name: pmos_device_key_unknown
+  key: primitives.pmos_device.dummies
+  value: 1
+  names: primitives.pmos_device.dummies
+  says: unknown
+
+# The only ring type is ptap, which holds nmos devices
+- name: ring_for_other_device
+  key: primitives.diffpair.device
+  value: pmos
+  names: primitives.diffpair.ring
+  says: holds nmos devices
+
 # KIT NAMES
 - name: kit_unknown
   key: kit
@@ -92,43 +136,83 @@
 
 - name: signoff_kit_other
   key: signoff_kit
-  value: sky130
   names: signoff_kit
-  says: ihp-sg13g2
+  sg13g2: {value: sky130, says: "'sky130' is not 'ihp-sg13g2'"}
+  sky130: {value: ihp-sg13g2, says: "'ihp-sg13g2' is not 'sky130'"}
 
 # SIZES BELOW THE MINIMUM
 - name: length_below_minimum
   key: primitives.diffpair.length
-  value: 0.125
   names: primitives.diffpair.length
   says: minimum
+  sg13g2: {value: 0.125, least: 0.13}
+  sky130: {value: 0.145, least: 0.15}
 
-# The loader's least finger is 1.29 um, three metal2 straps over the diffusion
+# The least diffpair finger holds three metal2 straps and the two spaces between them.
+# A strap is one via1 and its endcaps: 0.19 + 2 * 0.05 um on SG13G2, 0.15 + 2 * 0.085 um
+# on SKY130, with metal2 spaces of 0.21 and 0.14 um.
 - name: finger_width_below_minimum
   key: primitives.diffpair.finger_width
-  value: 1.285
   names: primitives.diffpair.finger_width
   says: minimum
+  sg13g2: {value: 1.285, least: 1.29}
+  sky130: {value: 1.235, least: 1.24}
 
-# The least tap is 0.3 um, one contact and its diffusion enclosure on both sides
+# The least tap is one contact and its diffusion enclosure on both sides:
+# 0.16 + 2 * 0.07 um on SG13G2, 0.17 + 2 * 0.12 um on SKY130
 - name: tap_width_below_minimum
   key: primitives.ptap_ring.tap_width
-  value: 0.295
   names: primitives.ptap_ring.tap_width
   says: minimum
+  sg13g2: {value: 0.295, least: 0.3}
+  sky130: {value: 0.405, least: 0.41}
 
+# The least inside of a ring is the least diffusion width, 0.15 um on both kits
 - name: inner_width_below_minimum
   key: primitives.ptap_ring.inner_width
   value: 0.145
+  least: 0.15
   names: primitives.ptap_ring.inner_width
   says: minimum
 
+- name: nmos_device_length_below_minimum
+  key: primitives.nmos_device.length
+  names: primitives.nmos_device.length
+  says: minimum
+  sg13g2: {value: 0.125, least: 0.13}
+  sky130: {value: 0.145, least: 0.15}
+
+- name: pmos_device_length_below_minimum
+  key: primitives.pmos_device.length
+  names: primitives.pmos_device.length
+  says: minimum
+  sg13g2: {value: 0.125, least: 0.13}
+  sky130: {value: 0.145, least: 0.15}
+
+# The least device-cell finger holds two metal2 straps (D and S) and the space between
+# them, which is more than each kit's least transistor width
+- name: nmos_device_finger_width_below_minimum
+  key: primitives.nmos_device.finger_width
+  names: primitives.nmos_device.finger_width
+  says: minimum
+  sg13g2: {value: 0.785, least: 0.79}
+  sky130: {value: 0.775, least: 0.78}
+
+- name: pmos_device_finger_width_below_minimum
+  key: primitives.pmos_device.finger_width
+  names: primitives.pmos_device.finger_width
+  says: minimum
+  sg13g2: {value: 0.785, least: 0.79}
+  sky130: {value: 0.775, least: 0.78}
+
 # SIZES OFF THE GRID
+# Both kits draw on a 5 nm grid; each value is 1 or 2 nm off a good one
 - name: length_off_grid
   key: primitives.diffpair.length
-  value: 0.131
   names: primitives.diffpair.length
   says: grid
+  sg13g2: {value: 0.131}
+  sky130: {value: 0.151}
 
 - name: finger_width_off_grid
   key: primitives.diffpair.finger_width
@@ -138,9 +222,10 @@
 
 - name: tap_width_off_grid
   key: primitives.ptap_ring.tap_width
-  value: 0.361
   names: primitives.ptap_ring.tap_width
   says: grid
+  sg13g2: {value: 0.361}
+  sky130: {value: 0.451}
 
 - name: inner_height_off_grid
   key: primitives.ptap_ring.inner_height
@@ -148,20 +233,81 @@
   names: primitives.ptap_ring.inner_height
   says: grid
 
+- name: nmos_device_length_off_grid
+  key: primitives.nmos_device.length
+  names: primitives.nmos_device.length
+  says: grid
+  sg13g2: {value: 0.131}
+  sky130: {value: 0.151}
+
+- name: pmos_device_length_off_grid
+  key: primitives.pmos_device.length
+  names: primitives.pmos_device.length
+  says: grid
+  sg13g2: {value: 0.131}
+  sky130: {value: 0.151}
+
+- name: nmos_device_finger_width_off_grid
+  key: primitives.nmos_device.finger_width
+  value: 1.001
+  names: primitives.nmos_device.finger_width
+  says: grid
+
+- name: pmos_device_finger_width_off_grid
+  key: primitives.pmos_device.finger_width
+  value: 1.001
+  names: primitives.pmos_device.finger_width
+  says: grid
+
+# SIZES ABOVE THE GREATEST
+# A finger may run 1 um less than the kit's latch-up distance from its tap: LU_b and
+# LU_a are 20 um on SG13G2, LU.2 and LU.3 15 um on SKY130. The diffpair's ring taps
+# both ends of a finger, the device cells' strip only one.
+- name: finger_width_above_greatest
+  key: primitives.diffpair.finger_width
+  names: primitives.diffpair.finger_width
+  says: latch-up
+  sg13g2: {value: 38.005, most: 38.0}
+  sky130: {value: 28.005, most: 28.0}
+
+- name: nmos_device_finger_width_above_greatest
+  key: primitives.nmos_device.finger_width
+  names: primitives.nmos_device.finger_width
+  says: latch-up
+  sg13g2: {value: 19.005, most: 19.0}
+  sky130: {value: 14.005, most: 14.0}
+
+- name: pmos_device_finger_width_above_greatest
+  key: primitives.pmos_device.finger_width
+  names: primitives.pmos_device.finger_width
+  says: latch-up
+  sg13g2: {value: 19.005, most: 19.0}
+  sky130: {value: 14.005, most: 14.0}
+
 # FINGERS THE PCELL CANNOT CONTACT
-# 0.295 um is on the grid but under 0.3 um and no multiple of 10 nm. Its neighbour
-# 0.29 um is a multiple of 10 nm and is refused only for being under the minimum.
+# Only the SG13G2 PCells leave a finger uncontacted. 0.295 um is on the grid but under
+# 0.3 um and no multiple of 10 nm. Its neighbour 0.29 um is a multiple of 10 nm and is
+# refused only for being under the minimum.
 - name: finger_width_uncontacted
+  kits: [sg13g2]
   key: primitives.diffpair.finger_width
   value: 0.295
   names: primitives.diffpair.finger_width
   says: contacts
 
 - name: finger_width_contacted_below_minimum
+  kits: [sg13g2]
   key: primitives.diffpair.finger_width
   value: 0.29
   names: primitives.diffpair.finger_width
   says: minimum
+
+- name: nmos_device_finger_width_uncontacted
+  kits: [sg13g2]
+  key: primitives.nmos_device.finger_width
+  value: 0.295
+  names: primitives.nmos_device.finger_width
+  says: contacts
 
 # PATTERNS AND FINGER COUNTS
 - name: fingers_not_split_by_pattern
@@ -175,6 +321,27 @@
   value: 0
   names: primitives.diffpair.fingers
   says: below
+
+- name: nmos_device_fingers_none
+  key: primitives.nmos_device.fingers
+  value: 0
+  least: 1
+  names: primitives.nmos_device.fingers
+  says: below
+
+- name: pmos_device_fingers_none
+  key: primitives.pmos_device.fingers
+  value: 0
+  least: 1
+  names: primitives.pmos_device.fingers
+  says: below
+
+# ABAB repeated along one row leaves A one unit left of B, so its centroids never meet
+- name: pattern_not_centred
+  key: primitives.diffpair.pattern
+  value: ABAB
+  names: primitives.diffpair.pattern
+  says: centroid
 
 - name: pattern_unequal
   key: primitives.diffpair.pattern
@@ -211,10 +378,11 @@
 # its $PDK_ROOT unexpanded and names no folder.
 - name: path_without_pdk_root
   key: path
-  value: $PDK_ROOT/ihp-sg13g2
   environment: {PDK_ROOT: null}
   names: path
   says: $PDK_ROOT
+  sg13g2: {value: $PDK_ROOT/ihp-sg13g2}
+  sky130: {value: $PDK_ROOT/sky130A}
 
 - name: path_not_a_kit
   key: path
@@ -225,9 +393,10 @@
 # VALUES OF THE WRONG TYPE
 - name: length_string
   key: primitives.diffpair.length
-  value: "0.13"
   names: primitives.diffpair.length
   says: not a number
+  sg13g2: {value: "0.13"}
+  sky130: {value: "0.15"}
 
 - name: finger_width_bool
   key: primitives.diffpair.finger_width
@@ -259,11 +428,43 @@
   names: primitives.diffpair.device
   says: not a name
 
+- name: nmos_device_not_a_mapping
+  key: primitives.nmos_device
+  value: 5
+  names: primitives.nmos_device
+  says: mapping
+
+- name: nmos_device_length_string
+  key: primitives.nmos_device.length
+  names: primitives.nmos_device.length
+  says: not a number
+  sg13g2: {value: "0.13"}
+  sky130: {value: "0.15"}
+
+- name: pmos_device_finger_width_bool
+  key: primitives.pmos_device.finger_width
+  value: true
+  names: primitives.pmos_device.finger_width
+  says: not a number
+
+- name: nmos_device_fingers_float
+  key: primitives.nmos_device.fingers
+  value: 2.0
+  names: primitives.nmos_device.fingers
+  says: whole number
+
+- name: pmos_device_fingers_string
+  key: primitives.pmos_device.fingers
+  value: "2"
+  names: primitives.pmos_device.fingers
+  says: whole number
+
 - name: common_mode_string
   key: specification.common_mode_v
-  value: "0.60"
   names: specification.common_mode_v
   says: not a number
+  sg13g2: {value: "0.60"}
+  sky130: {value: "1.20"}
 
 - name: limit_bool
   key: specification.limits.offset.max
@@ -283,11 +484,13 @@
   names: specification.supply_v.maximum
   says: finite
 
+# The least supply set just over the nominal one
 - name: supply_out_of_order
   key: specification.supply_v.minimum
-  value: 1.25
   names: specification.supply_v
   says: minimum < nominal
+  sg13g2: {value: 1.25}
+  sky130: {value: 1.85}
 
 # ORDER OF RANGES AND BOUNDS
 - name: temperature_swapped

@@ -1,7 +1,9 @@
-# A case without names expects a message that names only the file.
+# Each case runs on every kit, with a kit's own fields under its name. A case without
+# names expects a message that names only the file.
 - name: garbled
-  text: "kit: sg13g2\npath: [$PDK_ROOT/ihp-sg13g2\n"
   says: not readable YAML
+  sg13g2: {text: "kit: sg13g2\npath: [$PDK_ROOT/ihp-sg13g2\n"}
+  sky130: {text: "kit: sky130\npath: [$PDK_ROOT/sky130A\n"}
 
 - name: empty
   text: ""
@@ -9,9 +11,10 @@
   says: mapping
 
 - name: list_at_top
-  text: "- kit: sg13g2\n"
   names: top level
   says: mapping
+  sg13g2: {text: "- kit: sg13g2\n"}
+  sky130: {text: "- kit: sky130\n"}
 
 - name: absent
   absent: true

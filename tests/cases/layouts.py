@@ -55,31 +55,42 @@ class Drawn:
         return path
 
 
-def ring_gap(kit, path, name="diffpair", roles=("diffusion", "pimplant", "metal1", "contact")):
-    """The ring cut across its top side by a slot one grid step wide, on `roles`."""
+# Every layer of a ring, from its tap up to metal1. SKY130 has li1 ("local") and mcon
+# ("local_contact") between its contacts and metal1; SG13G2 has neither.
+RING = ("tap", "pimplant", "contact", "local", "local_contact", "metal1")
+CUTS = ("contact", "local_contact")
+
+
+def cut(cell, region, roles):
+    """Takes `region` out of those of `roles` the kit has, and every cut touching it."""
+    for role in roles:
+        if role not in cell.tech.roles:
+            continue
+        if role in CUTS:
+            cell.replace(role, cell.region(role).not_interacting(region))
+        else:
+            cell.replace(role, cell.region(role) - region)
+
+
+def ring_gap(kit, path, name="diffpair", roles=RING):
+    """The ring cut across its top side by a slot one grid step wide, on those of `roles` the kit has."""
     cell = Drawn(kit, name)
     _implant, outer, hole = cell.ring_band()
     x = (outer.left + outer.right) // 2 // cell.step * cell.step
     slot = db.Region(box(x, hole.top, x + cell.step, outer.top))
-    for role in roles:
-        if role == "contact":
-            cell.replace(role, cell.region(role).not_interacting(slot))
-        else:
-            cell.replace(role, cell.region(role) - slot)
+    cut(cell, slot, roles)
     return cell.write(path)
 
 
 def ring_deleted(kit, path, name="diffpair", stray_tie=False):
-    """The ring taken out (tap, implant, contacts and metal1); with `stray_tie`, a small
-    p+ tie left beside the devices, as another tap that still ties the substrate."""
+    """The ring taken out, every layer of it; with `stray_tie`, a small p+ tie left beside
+    the devices, as another tap that still ties the substrate."""
     cell = Drawn(kit, name)
     implant, outer, hole = cell.ring_band()
-    cell.replace("contact", cell.region("contact").not_interacting(implant))
-    for role in ("diffusion", "pimplant", "metal1"):
-        cell.replace(role, cell.region(role) - implant)
+    cut(cell, implant, RING)
     if stray_tie:
         tie = box(hole.left - 600, hole.bottom, hole.left - 240, hole.bottom + 360)
-        cell.shapes("diffusion").insert(tie)
+        cell.shapes("tap").insert(tie)
         cell.shapes("pimplant").insert(tie.enlarged(30, 30))
     return cell.write(path)
 
@@ -152,7 +163,8 @@ def rows(kit, path, pattern, name="diffpair"):
             top.shapes(poly).insert(box(x, y - 200, x + LENGTH, y + HEIGHT + 400))
             landing = tech.poly_contact(top, x + LENGTH // 2, y + HEIGHT + 400)
             tech.label(top, "metal1", landing, NETS[letter])
-    sides = rings.draw(tech, top, rings.clearance(tech, top), um(kit.primitives["ptap_ring"]["tap_width"]))
+    width = um(kit.primitives["ptap_ring"]["tap_width"])
+    sides = rings.draw(tech, top, rings.clearance(tech, top, width), width)
     tech.label(top, "metal1", sides["bottom"], "B")
     layout.write(str(path))
     return path

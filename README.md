@@ -5,9 +5,10 @@ clocked comparator (a preamplifier ahead of a StrongARM latch) that is the unit
 cell of the 3-bit flash and the 31-comparator search tree of a 1 GS/s subranging
 quantizer. One description lands on IHP SG13G2 and on SKY130.
 
-The first kit is SG13G2. Its diffpair and ptap_ring primitives are drawn, checked
-and signed off. Everything else of the plan stands in signoff/pending with its
-reason.
+Both kits carry the same four cells, drawn by the same primitive code: diffpair,
+ptap_ring and a test cell for each device type (nmos_device, pmos_device). They are
+drawn, checked and run through signoff on both kits. Everything else of the plan
+stands in signoff/pending with its reason.
 
 ## Running
 
@@ -20,9 +21,10 @@ make test   # the tests: pytest, then make check on every kit
 
 | Command | Result |
 |---|---|
-| `make views KIT=sg13g2` | build/sg13g2/gds/CELL.gds and build/sg13g2/spice/CELL.spice for every primitive in kits/sg13g2.yaml |
-| `make check KIT=sg13g2` | the ring and centroid checks on the built GDS |
-| `make signoff KIT=sg13g2` | `signoff run signoff/comparator-sg13g2.toml` |
+| `make views KIT=sky130` | build/sky130/gds/CELL.gds and build/sky130/spice/CELL.spice for every cell in kits/sky130.yaml |
+| `make extract KIT=sky130` | the netlists that `signoff extract` writes from the built layouts, moved to build/sky130/extracted |
+| `make check KIT=sky130` | builds and extracts every kit, then the ring, centroid and topology checks |
+| `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml` |
 | `make study-headroom` | Vgs of one input pair side at ss_cold and tt (benches/studies/headroom.sp) |
 | `make study-headroom-sweep` | tail voltage left against pair width, current and common mode at ss_cold (benches/studies/headroom_sweep.sp) |
 
@@ -33,22 +35,23 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 - `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means every failing item is on signoff/pending.
 - Magic, netgen, KLayout and ngspice, which signoff calls.
-- Python 3.11 or newer with venv. `make` installs klayout, PyYAML, Jinja2, psutil and
-  pytest from PyPI into .venv.
+- Python 3.11 or newer with venv. `make` installs klayout, PyYAML, Jinja2, psutil,
+  networkx and pytest from PyPI into .venv.
 
 signoff runs LVS with Magic and netgen on both kits. The plan also names KLayout
 LVS for SG13G2, but we write no second runner for a check that signoff makes, so
-netgen stands for both kits.
+netgen stands for both kits. `make check` also calls `signoff extract` for the
+netlists that the topology check compares.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | kits | one YAML file per kit with its path, specification, limits and primitive sizes |
-| shuttra/kit | loading and refusing bad kit files, layers, rules and devices of each kit |
-| shuttra/primitives | diffpair, ptap_ring, the common-centroid patterns |
+| shuttra/kit | loading and refusing bad kit files, layers, rules and devices of each kit (sg13g2.py, sky130.py) |
+| shuttra/primitives | diffpair, ptap_ring, the device test cells, the common-centroid patterns |
 | shuttra/views | GDS and SPICE writers (`python -m shuttra.views`) |
-| shuttra/checks | ring and centroid checks (`python -m shuttra.checks`) |
+| shuttra/checks | ring, centroid and topology checks (`python -m shuttra.checks`) |
 | cells | Jinja2 schematics of the cells |
 | benches/studies | short ngspice studies behind design decisions |
 | signoff | signoff configurations, the locked limits and the pending list |
@@ -59,16 +62,54 @@ The locked limits in signoff/*.limits.toml are copies of the lock, made with
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited. signoff compares
 them with the lock on every run.
 
-## SG13G2 primitives
+## Primitives
 
-Devices are sg13_lv_nmos from the kit's SG13_dev PCells. We draw the gate contacts,
-straps, rings and pins ourselves. Rule values come from the kit deck's own rule
-table, under the kit's rule names.
+The primitives call one device API on both kits and name no kit. On SG13G2 the
+devices are sg13_lv_nmos and sg13_lv_pmos from the kit's SG13_dev PCells, and we
+draw the gate contacts, straps, taps and rings ourselves. On SKY130 the kit's KLayout
+PCells do not load, so we draw sky130_fd_pr__nfet_01v8 and pfet_01v8 whole: diffusion
+shared between fingers, a contacted strip between gates, gate contacts, implants and
+the n-well. A contact on SKY130 is the stack licon1, li1, mcon and met1 at one place,
+so both kits wire the cells in metal1 and metal2.
+
+Rule values are the kits' own, under the kits' rule names. SG13G2 reads them from its
+deck's rule table. SKY130 keeps its periphery rules in shuttra/kit/sky130.py, and
+tests/test_sky130_rules.py holds each to the kit's KLayout deck or Magic technology.
 
 | Cell | Ports | Layout |
 |---|---|---|
 | diffpair | DA DB GA GB S B | ABBA rows of two-finger units, one dummy finger at each end, metal2 straps for DA, S and DB, inside a ptap ring on B |
 | ptap_ring | VSS | closed p+ tap loop, contacted all round, strapped in metal1 |
+| nmos_device | D G S VSS | one multi-finger nmos, gate contacts strapped in metal1, D and S straps in metal2, a p+ tap strip on VSS |
+| pmos_device | D G S VDD | one multi-finger pmos in its n-well, straps as nmos_device, an n+ tap strip on VDD |
+
+The device test cells exist so that every device we draw passes DRC (the kit's
+KLayout deck, and Magic's full rules on SKY130), LVS and extraction alone.
+
+The loader refuses sizes that the drawing cannot keep legal, naming the file and key.
+
+- A finger is at least wide enough for the metal2 straps that run over it (three in
+  the diffpair, two in a device cell), and not narrower than the kit's device.
+- A finger ends at most the kit's latch-up distance less 1 um from its tap, and the
+  diffpair's ring taps both of its ends.
+- The diffpair's pattern, repeated along the row, puts both devices' centroids on
+  one place, and its ring type holds its device type (ptap for nmos).
+
+The topology check holds each cell's schematic on one kit equal to its twin's on the
+other as a graph of n and p devices, with parallel fingers merged and shorted dummies
+dropped, and does the same for the netlists that `signoff extract` writes from the
+layouts. `signoff extract` writes build/extracted/CELL.spice for either kit, so
+`make extract` moves each kit's netlists to build/KIT/extracted.
 
 Each cell's area is the `area_um2` figure of its signoff run, and `.ci/run` prints
-the run's verdict and signoff/pending at its end.
+both runs' verdicts and signoff/pending at its end.
+
+## Listed misses
+
+A test that shows a known fault stays in as a strict expected failure, so CI passes
+while the fault stands and fails once it is mended, until the mark is taken off.
+
+| Test | Fault |
+|---|---|
+| tests/test_kit.py::test_ring_at_the_least_inside_keeps_its_spacing | the least ring inside the loader accepts (0.15 um) breaks the tap spacing across it on both kits |
+
