@@ -85,7 +85,6 @@ KIT_RULES = {
     "licon.13": 0.09,
     "licon.14": 0.19,
     "licon.15": 0.1,
-    "npc.1": 0.27,
     "npc.2": 0.27,
     "nsd.5a": 0.125,
     "psd.5a": 0.125,
@@ -93,7 +92,6 @@ KIT_RULES = {
     "li.3": 0.17,
     "li.5": 0.08,
     "li.6": 0.0561,
-    "ct.1": 0.17,
     "ct.2": 0.19,
     "m1.1": 0.14,
     "m1.2": 0.14,
@@ -111,36 +109,24 @@ KIT_RULES = {
     "m2.5": 0.085,
 }
 
-# Generic names used by the primitives. A contact here is the whole stack from diffusion
-# or poly up to met1: licon1 and mcon of one size at one place, li1 and met1 over them.
+# Generic names read by the primitives and checks. A contact here is the whole stack from
+# diffusion or poly up to met1: licon1 and mcon of one size (0.17 um, which ct.1 also
+# asks of mcon) at one place and one pitch, li1 and met1 over them.
 RULE_NAMES = {
     "grid": "grid",
     "diffusion.width": "difftap.1",
     "diffusion.space": "difftap.3",
-    "poly.width": "poly.1a",
-    "poly.space": "poly.2",
-    "poly.endcap": "poly.8",
-    "poly.diffusion_space": "poly.4",
     "contact.size": "licon.1",
-    "contact.space": "ct.2",
     "contact.diffusion_enclosure": "licon.7",
-    "contact.poly_enclosure": "licon.8a",
-    "poly_contact.diffusion_space": "licon.14",
-    "pimplant.diffusion_enclosure": "psd.5a",
+    "metal1.space": "m1.2",
+    "metal1.area": "m1.6",
+    "metal2.space": "m2.2",
+    "via1.size": "via.1a",
+    "via1.metal1_endcap": "via.5a",
+    "via1.metal2_endcap": "m2.5",
     "nwell.width": "nwell.1",
     "latchup.ptap_distance": "LU.2",
     "latchup.ntap_distance": "LU.3",
-    "metal1.width": "m1.1",
-    "metal1.area": "m1.6",
-    "metal1.space": "m1.2",
-    "metal1.wide_space": "m1.3b",
-    "metal1.contact_endcap": "m1.5",
-    "via1.size": "via.1a",
-    "via1.space": "via.2",
-    "via1.metal1_endcap": "via.5a",
-    "metal2.width": "m2.1",
-    "metal2.space": "m2.2",
-    "via1.metal2_endcap": "m2.5",
 }
 
 # The kit's m1.3b spacing holds beside metal1 wider than this, in um
@@ -173,6 +159,7 @@ class Technology(TechnologyBase):
             raise FileNotFoundError(2, "missing", str(technology))
         self.kit_rules = dict(KIT_RULES)
         self.rules = {name: self.kit_rules[key] for name, key in RULE_NAMES.items()}
+        self.rules["contact.space"] = max(self.kit_rules["licon.2"], self.kit_rules["ct.2"])
         self.rules["metal1.wide_width"] = WIDE_METAL1
         self.grid = self.rules["grid"]
 
