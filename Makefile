@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views extract check signoff test
+.PHONY: all venv views extract check signoff test figures
 
 all: venv
 	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
@@ -38,6 +38,10 @@ check: venv
 
 signoff: views
 	signoff run signoff/comparator-$(KIT).toml
+
+# Hand and simulated figures of the comparator sizing note, at every corner
+figures: venv
+	$(PY) -m shuttra.bench.figures --kit $(KIT)
 
 test: venv
 	$(PY) -m pytest -q

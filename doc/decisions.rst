@@ -1,19 +1,21 @@
 Design decisions ahead of the build
 ===================================
 
-The comparator, its benches, the flash and the search tree are not built yet. A
-second review of the plan raised four cases against them (issue "Cases from a
-second review of the plan"). We settle each here, so that the parts are built to
-these rules. A fresh reviewer then read the requirements, the plan and a first
-draft of this note, and its nine findings are folded in below (doc/design_review.rst,
-review of the decisions). Each case stands in signoff/pending until the part that
-carries it is built and a test covers it.
+The flash and the search tree are not built yet, and the comparator exists as a
+schematic with its op, offset, delay and decide benches. A second review of the plan
+raised four cases against these parts (issue "Cases from a second review of the
+plan"). We settle each here, so that the parts are built to these rules. A fresh
+reviewer then read the requirements, the plan and a first draft of this note, and
+its nine findings are folded in below (Design review, section Review of the
+decisions). Each case stands in signoff/pending until the part that carries it is
+built and a test covers it.
 
 Reference levels of the flash and the tree
 ------------------------------------------
 
-The comparator is signed off at one input common mode, 0.60 V (SG13G2) or 0.90 V
-(SKY130). No reference level ever reaches one of its input gates.
+The comparator is signed off at one input common mode, 0.75 V (SG13G2) or 1.20 V
+(SKY130), a figure of each kit's YAML file. No reference level ever reaches one of its
+input gates.
 
 - Each flash comparator samples the input and its ladder tap on its own pair of
   sampling capacitors and subtracts the tap in charge. Its INP and INN sit at the
@@ -100,10 +102,11 @@ Ut·ln 2 times the slope factor. At 0.70 V a side between 12 and 24 µm meets it
 0.60 V is short of the rule as well. A 96 µm side also puts about 89 fF on each
 input, which would load the flash's sampling capacitors.
 
-So the comparator sizing has to raise the SG13G2 common mode, which the sampling
-capacitors of the flash and the tree allow, or change the first stage. The common
-mode is a figure of the plan's port table, so that change goes through a design
-review of its own before it is made. Until then it is open in signoff/pending.
+The plan's review of the comparator change therefore raised the common mode to 0.75 V
+on SG13G2 and 1.20 V on SKY130, with resistor loads on the preamplifier. Bench op now
+measures the first headroom rule at every corner on the comparator itself, held by our
+row tail_margin, and the second by row latch_margin. The comparator sizing note gives
+the margins.
 
 Latch noise
 -----------

@@ -91,21 +91,25 @@ with its design review). None was rejected.
      - serious
      - NMOS input pair on both kits, no tail switch, two headroom rules at ss_cold
        in hand sizing and as optimiser constraints.
-     - comparator sizing at ss_cold (pending, shuttra:cell:comparator). Our own
-       study moves the figures, see below.
+     - bench op, rows tail_margin and latch_margin at every corner on the
+       comparator schematic, and the comparator sizing note. Our own study moved
+       the figures, see D1 and F1.
    * - L2
      - A row with samples and no corners list is judged at tt alone, so a sigma
        failing at ss_cold passes.
      - serious
      - The locked offset row samples tt and the four extremes.
-     - the locked limits, held equal in the kit YAML by tests/test_limits.py
+     - the offset bench, run by signoff over 40 samples at tt, ss_cold, ss_hot,
+       ff_cold and ff_hot; the locked limits, held equal in the kit YAML by
+       tests/test_limits.py
    * - L3
      - After +200 mV, 4.6 mV of the old sign is left at the latch against 5 mV from
        −1 mV, so a cell reading 650 ps after a small input decides at 750 ps.
      - serious
      - The delay bench takes each ±1 mV decision after ±200 mV of the opposite
        sign and prints the worse sign.
-     - delay bench (pending, shuttra:bench:delay)
+     - delay bench at every corner, and the decide bench, which also steps the
+       supply
    * - L5
      - A patch deleting the comparator's ring left the ring check nothing to judge,
        so it printed nothing and passed. LVS and DRC see no missing ring while
@@ -121,8 +125,9 @@ Second review of the plan
 -------------------------
 
 Four cases came from a second reading of the plan (issue "Cases from a second
-review of the plan"). Each held. The decisions that answer them are in
-doc/decisions.rst, and each stands in signoff/pending until its part is built.
+review of the plan"). Each held. The decisions that answer them are in "Design
+decisions ahead of the build", and each stands in signoff/pending until its part is
+built.
 Cases 2 to 4 are also rows of our own signoff configuration.
 
 .. list-table::
@@ -175,11 +180,11 @@ Cases 2 to 4 are also rows of our own signoff configuration.
 Review of the decisions
 -----------------------
 
-One fresh reviewer read the requirements, the plan and a first draft of
-doc/decisions.rst, and nothing else of the project. Its nine findings are below. Its
-figures come from its own short ngspice runs with the kit's PSP models, which the
-project does not keep, except where a project run is named. Each fix is now in
-doc/decisions.rst.
+One fresh reviewer read the requirements, the plan and a first draft of "Design
+decisions ahead of the build", and nothing else of the project. Its nine findings
+are below. Its figures come from its own short ngspice runs with the kit's PSP
+models, which the project does not keep, except where a project run is named. Each
+fix is now in those decisions.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +204,9 @@ doc/decisions.rst.
      - The comparator sizing raises the SG13G2 common mode, which the sampling
        capacitors allow, or changes the first stage, after a design review of that
        change. The studies state their drain bias.
-     - ``make study-headroom-sweep``, then comparator sizing at ss_cold (pending,
-       shuttra:headroom:input_pair)
+     - ``make study-headroom-sweep``, then bench op on the comparator at 0.75 V,
+       row tail_margin at every corner (133.7 mV at ss_cold on SG13G2 in the
+       signoff run of this change)
    * - D2
      - A flash row "within the range the comparator was signed off at" names a
        range that does not exist. A top-plate reset switch left the node 12 mV off
@@ -269,6 +275,67 @@ doc/decisions.rst.
      - row energy_toggles (pending, comparator-sg13g2:spec:energy_toggles) and a
        bench test with a slowed latch tail
 
+Review of the comparator change
+-------------------------------
+
+The plan's review of the comparator change (common mode, resistor loads, SR latch
+behind inverters, headroom rules as measured rows) has six findings. The plan carries
+their fixes, and the comparator schematic is built to them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A NAND latch on the StrongARM nodes loads the node that can flip with more
+       Miller capacitance, and the latch repeated its last decision up to 7 mV at
+       its gates at ss_cold and 32 mV at ff_hot on SG13G2.
+     - serious
+     - Two equal inverters between the StrongARM nodes and an SR latch of NOR gates,
+       each NOR with its set input in the same place of its stack.
+     - delay and decide benches, each 1 mV decision after 200 mV of the other sign,
+       at every corner; the topology check holds the schematic equal on both kits
+   * - C2
+     - At ss_cold an 8 µm pair at 10 µA per side stepped from −200 mV to +1 mV still
+       showed the old sign 1.31 ns later, past the 1 ns low phase.
+     - serious
+     - The preamplifier recovers within the low phase at every corner, and every
+       bench changes its input at the CLK falling edge that ends a decision.
+     - delay and decide benches at every corner; the recovery figures of the
+       comparator sizing note
+   * - C3
+     - A res_xhigh_po of w 0.35 µm by l 2 µm has 4.3 % sigma, 4.4 mV at the input at
+       ff_hot, and the study's typical resistors hid signoff's res low corner.
+     - serious
+     - Each load resistor drawn for 1 % sigma or less, offset and noise budgeted at
+       the lowest gain over the seven corners with signoff's resistor corners.
+     - offset bench over 40 samples at five corners with the resistor corners; the
+       resistor sigma and the offset budget of the comparator sizing note
+   * - C4
+     - With CLK high the StrongARM sits at its metastable point with 2.4 µA at
+       ss_cold, so a latch margin read there was −49.5 mV whatever the headroom.
+     - serious
+     - Bench op reads the latch pair's Vgs from a replica device, drain at VDD, at
+       the stated evaluation current, and the preamplifier output with CLK low.
+     - bench op, row latch_margin at every corner
+   * - C5
+     - The PMOS precharge switch of the flash is back-biased by its n-well at the
+       highest supply, 22.2 kΩ at 1.98 V against 14.2 kΩ at 1.62 V on SKY130.
+     - minor
+     - The flash sizes the switch and checks its settling at ss_cold and the
+       highest supply.
+     - flash benches (pending, shuttra:block:flash)
+   * - C6
+     - The design decisions still named the old common mode.
+     - minor
+     - Moved to 0.75 V and 1.20 V with the kit files.
+     - the kit files, read by every bench; "Design decisions ahead of the build"
+
 Found while building
 --------------------
 
@@ -290,7 +357,7 @@ Found while building
      - serious
      - As D1. The rule is held in simulation at ss_cold, never from the plan's
        figure.
-     - comparator sizing (pending, shuttra:headroom:input_pair)
+     - bench op, row tail_margin at every corner
    * - F2
      - signoff's lvs fails any cell whose schematic holds no device, and a guard
        ring alone is wiring, so ptap_ring can never pass lvs alone.
@@ -392,3 +459,46 @@ Found while building
      - Not mended here. The issue on checks and loader limits asks for the least
        opening from the kit's rules.
      - tests/test_kit.py, a listed miss until that issue is done
+   * - F14
+     - The SKY130 schematics wrote sizes with a unit, w=2u, where the kit's models
+       run under a micron scale, so a simulation would have drawn devices a
+       millionfold too small. LVS passed either way.
+     - serious
+     - Schematic sizes carry the kit's unit, none on SKY130, and SKY130 device lines
+       also carry the kit's drain and source areas.
+     - tests/test_views.py, sizes with their kit's unit
+   * - F15
+     - The op bench first held the latch replica's source at 0 V with a follower
+       loop. At sf_low on a trial SG13G2 sizing it converged with the source-body
+       junction carrying the current and the gate at 5.4 kV, and printed a latch
+       margin of −5.4 kV.
+     - minor
+     - A DC sweep of the replica's gate up to the supply finds the Vgs at the
+       evaluation current. A pair that cannot carry it below the supply measures
+       nothing, and the row fails.
+     - bench op in both signoff runs, every corner
+   * - F16
+     - With CLK low the SR latch can rest at its metastable point in an operating
+       point (at ff_hot on SKY130 both outputs sat at 0.95 V), so the output node
+       capacitances read 433 fF.
+     - minor
+     - Before the admittance runs the probe deck decides +100 mV with CLK high,
+       which leaves OUTP high.
+     - make figures alone, no test holds it yet
+   * - F17
+     - At ss_cold a ramp decision within about 0.4 mV of its threshold can stay
+       unresolved through the 1 ns high phase, and 12 of 40 SKY130 samples had one.
+       Counted as a failure, it voided the run.
+     - minor
+     - The offset measurement leaves unresolved decisions out of the split and
+       prints their count as offset_unresolved. A run with none resolved fails.
+     - tests/test_measure.py, an unresolved decision left out and a record with
+       none resolved failing
+   * - F18
+     - The SG13G2 latch nodes fall together to about 0.57 V and hover there for
+       about 150 ps at tt before they part, so the delay (381 ps) reads 2.1 times
+       the hand figure of a StrongARM whose NMOS cross pair regenerates at once.
+     - minor
+     - Not mended here. The delay meets its limit at every corner, with 32 ps left
+       at ss_cold, and the sizing issue takes the latch balance.
+     - tests/test_second_checks.py, a listed miss on SG13G2

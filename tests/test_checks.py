@@ -159,7 +159,7 @@ def build(kit, tmp_path):
         for folder in ("spice", "extracted"):
             views = tmp_path / other.name / folder
             views.mkdir(parents=True)
-            for cell in other.primitives:
+            for cell in [*other.primitives, "comparator"]:
                 (views / f"{cell}.spice").write_text(spice.render(other, cell))
     return tmp_path
 

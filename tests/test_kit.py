@@ -69,6 +69,7 @@ def test_good_kit_loads(name):
     assert loaded.source == good(name)
     assert loaded.path.is_dir()
     assert set(loaded.primitives) == CELLS
+    assert set(loaded.comparator) == {"preamplifier", "latch", "output"}
 
 
 # The bad cases are rewritten by yaml.safe_dump, so we show that the rewrite alone keeps a good kit good
@@ -108,8 +109,12 @@ def test_limit_value_is_accepted(name, case, tmp_path):
     assert (limit - case["value"]) * (1 if bound == "least" else -1) == pytest.approx(step)
 
     path = rewrite(name, tmp_path / f"{name}.yaml", {"key": case["key"], "value": limit})
-    _, cell, key = case["key"].split(".")
-    assert kit.load(str(path)).primitives[cell][key] == limit
+    loaded = kit.load(str(path))
+    node = {"primitives": loaded.primitives, "comparator": loaded.comparator,
+            "specification": loaded.specification}
+    for part in case["key"].split("."):
+        node = node[part]
+    assert node == limit
 
 
 # A ring's sides face each other across its inside, so the least inside the loader

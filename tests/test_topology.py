@@ -7,8 +7,9 @@ from shuttra.checks import topology
 CASES = Path(__file__).parent / "cases" / "topology"
 
 # Models to kinds, as each kit's devices give them
-SG13G2 = {"sg13_lv_nmos": "nmos"}
-SKY130 = {"sky130_fd_pr__nfet_01v8": "nmos", "sky130_fd_pr__pfet_01v8": "pmos"}
+SG13G2 = {"sg13_lv_nmos": "nmos", "rppd": "resistor"}
+SKY130 = {"sky130_fd_pr__nfet_01v8": "nmos", "sky130_fd_pr__pfet_01v8": "pmos",
+          "sky130_fd_pr__res_xhigh_po": "resistor"}
 
 
 def judge(first, second, cell="diffpair", view="schematic"):
@@ -111,3 +112,23 @@ def test_model_unknown_to_the_kit_fails():
 ])
 def test_ideal_element_fails(case, error):
     fails(judge("diffpair.sg13g2.spice", f"{case}.sky130.spice"), f"{CASES / case}.sky130.spice: {error}")
+
+
+# KIT RESISTORS
+# A poly resistor's two ends are interchangeable and its body terminal is a net of its own
+
+def test_resistor_loads_with_ends_swapped_pass():
+    passes(judge("preamp.sg13g2.spice", "preamp.sky130.spice", cell="preamp"), "2 nmos and 2 resistor devices")
+
+
+# Both loads on one output merge as parallel fingers, so the count of devices differs
+def test_resistor_on_the_other_output_fails():
+    fails(judge("preamp.sg13g2.spice", "preamp_moved.sky130.spice", cell="preamp"), "1 resistor")
+
+
+def test_resistor_body_on_another_net_fails():
+    fails(judge("preamp.sg13g2.spice", "preamp_body.sky130.spice", cell="preamp"), "different wiring")
+
+
+def test_resistor_with_four_nodes_fails():
+    fails(judge("preamp_four.sg13g2.spice", "preamp.sky130.spice", cell="preamp"), "a resistor has three")

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -63,3 +64,48 @@ def test_pcell_library_keeps_out_of_the_shared_temporary_folder(tmp_path):
     (shared / "via_stack_code_pre.py").mkdir(parents=True)
     done = build(tmp_path, {**os.environ, "TMPDIR": str(shared)})
     assert done.returncode == 0, done.stderr
+
+
+# COMPARATOR SCHEMATIC AND BENCHES
+
+PORTS = "INP INN CLK OUTP OUTN IBIAS VDD VSS"
+RESISTORS = {"sg13g2": "rppd", "sky130": "sky130_fd_pr__res_xhigh_po"}
+
+
+def test_comparator_schematic_has_the_plan_ports(views):
+    _, out = views
+    lines = (out / "spice" / "comparator.spice").read_text().splitlines()
+    assert lines[0] == f".subckt comparator {PORTS}"
+    assert lines[-1] == ".ends"
+
+
+# Every element is a kit device or resistor, so no ideal element stays in the cell
+def test_comparator_schematic_holds_only_kit_devices(views):
+    kit, out = views
+    models, _ = KITS[kit]
+    elements = [line.split() for line in (out / "spice" / "comparator.spice").read_text().splitlines()
+                if line and line[0] not in "*."]
+    assert len(elements) == 29
+    for words in elements:
+        assert words[0].startswith("X"), words
+        model = [word for word in words if "=" not in word][-1]
+        assert model in {*models.values(), RESISTORS[kit]}, words
+
+
+# SKY130 models run under a micron scale, so a unit suffix would shrink every device a millionfold
+def test_comparator_sizes_carry_the_kit_unit(views):
+    kit, out = views
+    sizes = re.findall(r"\b[wl]=(\S+)", (out / "spice" / "comparator.spice").read_text())
+    assert sizes
+    assert all(size.endswith("u") == (kit == "sg13g2") for size in sizes), sizes
+
+
+def test_benches_keep_the_supply_open_and_carry_no_models(views):
+    _, out = views
+    decks = sorted((out / "benches").glob("*.sp"))
+    assert [deck.stem for deck in decks] == ["decide", "delay", "offset", "op"]
+    for deck in decks:
+        text = deck.read_text()
+        assert "{vdd}" in text, deck.name
+        assert not re.search(r"(?im)^\.(lib|include)\b", text), deck.name
+        assert re.search(rf"(?m)^XDUT inp inn clk outp outn ibias \S+ vss comparator$", text), deck.name

@@ -30,8 +30,8 @@ class Circuit:
 # READING
 
 def read(path, cell, models):
-    """The circuit of `.subckt cell` in the SPICE file at path, MOS models mapped to
-    kinds by models; parasitic R join their nets, C are dropped."""
+    """The circuit of `.subckt cell` in the SPICE file at path, device and resistor models
+    mapped to kinds by models; parasitic R join their nets, C are dropped."""
     path = Path(path)
     kinds = {model.lower(): kind for model, kind in models.items()}
     ports, body = subcircuit(path, cell, statements(path))
@@ -51,7 +51,7 @@ def read(path, cell, models):
             if letter == "R":
                 resistors.append(words[1:3])
         else:
-            raise NetlistError(f"{where}: {name} is a {letter} element; a cell holds only MOS instances "
+            raise NetlistError(f"{where}: {name} is a {letter} element; a cell holds only kit devices "
                                f"and parasitic R and C")
 
     net = joined(resistors, ports)
@@ -128,21 +128,27 @@ def subcircuit(path, cell, lines):
 
 
 def mos(where, words, models, kinds):
-    """(kind, drain, gate, source, bulk) of an X line."""
+    """(kind, drain, gate, source, bulk) of an X line. A resistor has its ends as drain and
+    source, its body as bulk and no gate."""
     name, rest = words[0], words[1:]
     nodes = [word for word in rest if "=" not in word]
 
     # nodes and model before any parameter
     if rest[:len(nodes)] != nodes:
         raise NetlistError(f"{where}: {name} has a node or model after its parameters")
-    if len(nodes) < 5:
+    kind = kinds.get(nodes[-1].lower()) if nodes else None
+    if len(nodes) < (4 if kind == RESISTOR else 5):
         raise NetlistError(f"{where}: {name} has {' '.join(nodes) or 'nothing'} where a MOS instance "
                            f"has four nodes and a model")
     *nodes, model = nodes
-    kind = kinds.get(model.lower())
     if kind is None:
         known = ", ".join(models) or "none"
         raise NetlistError(f"{where}: {name} has model {model}, which is no device of the kit ({known})")
+    if kind == RESISTOR:
+        if len(nodes) != 3:
+            raise NetlistError(f"{where}: {name} has {len(nodes)} nodes; a resistor has three "
+                               f"(two ends and its body)")
+        return (kind, nodes[0], None, nodes[1], nodes[2])
     if len(nodes) != 4:
         raise NetlistError(f"{where}: {name} has {len(nodes)} nodes; a MOS instance has four "
                            f"(drain, gate, source, bulk)")
@@ -195,6 +201,8 @@ def graph(circuit):
         network.add_node(device, device=kind)
         landing = {}
         for terminal, net in [("g", gate), ("b", bulk), *(("sd", net) for net in pair)]:
+            if net is None:
+                continue
             landing.setdefault(net, []).append(terminal)
         for net, terminals in landing.items():
             if ("net", net) not in network:
@@ -265,9 +273,17 @@ def listed(ports):
 # Folder under build/KIT of each compared view
 VIEWS = {"schematic": "spice", "extracted": "extracted"}
 
+# Kind of the kits' poly resistors, which have no gate
+RESISTOR = "resistor"
+
+# Cells drawn as schematics alone, with no layout to extract yet
+SCHEMATIC_CELLS = ["comparator"]
+
 
 def models(kit):
-    return {device["model"]: kind for kind, device in kit.tech.devices.items()}
+    found = {device["model"]: kind for kind, device in kit.tech.devices.items()}
+    found[kit.tech.resistor["model"]] = RESISTOR
+    return found
 
 
 def check(kit, build, others):
@@ -275,8 +291,9 @@ def check(kit, build, others):
     results = []
     for other in others:
         cells = list(kit.primitives) + [cell for cell in other.primitives if cell not in kit.primitives]
-        for cell in cells:
-            for view, folder in VIEWS.items():
+        for cell in cells + SCHEMATIC_CELLS:
+            views = {"schematic": VIEWS["schematic"]} if cell in SCHEMATIC_CELLS else VIEWS
+            for view, folder in views.items():
                 first, second = ((each.name, Path(build) / each.name / folder / f"{cell}.spice", models(each))
                                  for each in (kit, other))
                 results.append(judge(cell, view, first, second))

@@ -22,6 +22,7 @@ class Kit:
     source: Path
     specification: dict
     primitives: dict
+    comparator: dict
     tech: object
 
 
@@ -33,11 +34,12 @@ SPEC_KEYS = {
     "temperature_c": RANGE_KEYS,
     "clock": {"frequency_mhz", "duty", "edge_ps"},
     "common_mode_v": None,
+    "bias_current_ua": None,
     "load_ff": None,
     "limits": None,
 }
 LIMIT_KEYS = {"min", "max", "stretch"}
-TOP_KEYS = {"kit", "signoff_kit", "path", "specification", "primitives"}
+TOP_KEYS = {"kit", "signoff_kit", "path", "specification", "primitives", "comparator"}
 
 
 def duplicate_key(node, path=""):
@@ -120,6 +122,8 @@ def read_specification(reader, spec):
                 reader.number(spec[name][item], f"{key}.{item}")
         elif name != "limits":
             reader.number(spec[name], key)
+    if spec["bias_current_ua"] <= 0:
+        reader.fail("specification.bias_current_ua", f"{spec['bias_current_ua']:g} uA is not above zero")
     for name in ("supply_v", "temperature_c"):
         span = spec[name]
         if not span["minimum"] < span["nominal"] < span["maximum"]:
@@ -180,4 +184,7 @@ def load(kit, root=ROOT):
     for cell, params in data["primitives"].items():
         primitives.validate(reader, cell, params, tech)
 
-    return Kit(name, signoff_kit, path, source, specification, data["primitives"], tech)
+    from shuttra.cells import comparator
+
+    sizes = comparator.validate(reader, data["comparator"], tech)
+    return Kit(name, signoff_kit, path, source, specification, data["primitives"], sizes, tech)

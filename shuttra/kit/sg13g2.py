@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 import tempfile
 from pathlib import Path
@@ -96,6 +97,11 @@ DEVICES = {
 }
 FINGERS_PARAMETER = "ng"
 
+# Schematic sizes carry their unit. The rppd body terminal sits on the substrate.
+SIZE_UNIT = "u"
+RESISTOR = {"model": "rppd", "min_width": 0.5, "min_length": 0.5, "extra": "b=0 m=1",
+            "sheet_corners": {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}}
+
 # The IHP PCells draw no contacts on a finger under 0.3 um that is no multiple of 10 nm.
 CONTACTED_FINGER = 0.30
 CONTACTED_STEP = 0.01
@@ -116,7 +122,36 @@ class Technology(TechnologyBase):
     pins = PINS
     devices = DEVICES
     fingers_parameter = FINGERS_PARAMETER
+    size_unit = SIZE_UNIT
+    resistor = RESISTOR
     dbu = DBU
+
+    # Operating-point names of a device line's inner model, for @ probes in a deck
+    probes = {"nmos": "@n.{}.nsg13_lv_nmos[{}]", "pmos": "@n.{}.nsg13_lv_pmos[{}]"}
+    quantities = {"vdsat": "vdss", "gm": "gm", "current": "ids", "vth": "vth"}
+
+    # Hand figures. uo and toxo of sg13_lv_nmos, our slope factor, the threshold matching of the
+    # kit's mismatch section (delvto_mm over the root of the drawn area) and rppd's sheet, width and
+    # length matching (smm_rsh in %, smm_w and smm_l in um).
+    hand = {"mobility": 0.045582, "oxide": 2.2404e-9, "slope": 1.3,
+            "threshold_matching": {"nmos": 3.9, "pmos": 2.2},
+            "resistor_matching": {"sheet": 1.5, "width": 0.01, "length": 0.01, "width_offset": 0.006}}
+
+    def threshold_sigma_mv(self, kind, width, length):
+        return self.hand["threshold_matching"][kind] / math.sqrt(width * length)
+
+    def resistor_sigma_percent(self, width, length):
+        """rppd's sheet, width and length terms in quadrature."""
+        matching = self.hand["resistor_matching"]
+        sheet = matching["sheet"] / math.sqrt(width * length)
+        across = 100 * matching["width"] / math.sqrt(length) / (width + matching["width_offset"])
+        along = 100 * matching["length"] / math.sqrt(width) / length
+        return math.sqrt(sheet ** 2 + across ** 2 + along ** 2)
+
+    @staticmethod
+    def junctions(width, fingers):
+        """None: the kit's model works out drain and source areas from ng when they are left out."""
+        return []
 
     def __init__(self, path):
         self.path = Path(path)

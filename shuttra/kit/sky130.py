@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -139,6 +140,14 @@ DEVICES = {
 }
 FINGERS_PARAMETER = "nf"
 
+# The kit's models run under `.option scale=1.0u`, so schematic sizes are bare microns.
+# res_xhigh_po comes drawn at these widths alone.
+SIZE_UNIT = ""
+DIFFUSION_LENGTH = 0.29
+RESISTOR = {"model": "sky130_fd_pr__res_xhigh_po", "min_width": 0.35, "min_length": 0.5,
+            "widths": (0.35, 0.69, 1.41, 2.85, 5.73), "extra": "mult=1 m=1",
+            "sheet_corners": {"typ": 2000.0, "high": 2300.0, "low": 1700.0}}
+
 TECHNOLOGY_FILE = "libs.tech/magic/sky130A.tech"
 
 
@@ -150,7 +159,39 @@ class Technology(TechnologyBase):
     pins = PINS
     devices = DEVICES
     fingers_parameter = FINGERS_PARAMETER
+    size_unit = SIZE_UNIT
+    resistor = RESISTOR
     dbu = DBU
+
+    # Operating-point names of a device line's inner model, for @ probes in a deck
+    probes = {"nmos": "@m.{}.msky130_fd_pr__nfet_01v8[{}]", "pmos": "@m.{}.msky130_fd_pr__pfet_01v8[{}]"}
+    quantities = {"vdsat": "vdsat", "gm": "gm", "current": "id", "vth": "vth"}
+
+    # Hand figures. The pair's bin of nfet_01v8 gives u0 and toxe, the slope factor is ours, and the
+    # matching figures are the kit's sw_mm_vth0 and res_xhigh_po body terms.
+    hand = {"mobility": 0.0318614, "oxide": 4.148e-9, "slope": 1.3,
+            "threshold_matching": {"nmos": 3.356, "pmos": 5.856}, "resistor_matching": 4.64}
+
+    def threshold_sigma_mv(self, kind, width, length):
+        """The kit's threshold sigma for a device of this total width. The nfet_01v8 model scales its
+        mismatch term by a geometry factor, and the pfet_01v8 model does not."""
+        geometry = 1.0
+        if kind == "nmos":
+            geometry = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+        return self.hand["threshold_matching"][kind] * geometry / math.sqrt(width * length)
+
+    def resistor_sigma_percent(self, width, length):
+        """res_xhigh_po's body term."""
+        return self.hand["resistor_matching"] / math.sqrt(width * length)
+
+    @staticmethod
+    def junctions(width, fingers):
+        """Drain and source areas and perimeters for a schematic, by the kit's xschem symbols."""
+        finger = width / fingers
+        drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+        figures = {"ad": drains * finger * DIFFUSION_LENGTH, "as": sources * finger * DIFFUSION_LENGTH,
+                   "pd": 2 * drains * (finger + DIFFUSION_LENGTH), "ps": 2 * sources * (finger + DIFFUSION_LENGTH)}
+        return [f"{name}={round(value, 6):g}" for name, value in figures.items()]
 
     def __init__(self, path):
         self.path = Path(path)

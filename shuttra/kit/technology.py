@@ -19,6 +19,10 @@ class TechnologyBase:
     roles = {}
     marks = {}
 
+    def probe(self, instance, kind, quantity):
+        """The @ name of an operating-point quantity of one device line in a deck."""
+        return self.probes[kind].format(instance, self.quantities[quantity])
+
     def new_layout(self):
         layout = db.Layout()
         layout.dbu = self.dbu

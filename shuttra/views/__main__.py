@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from shuttra import primitives
+from shuttra.bench import decks
 from shuttra.kit import KitError, load
 from shuttra.views import spice
 
@@ -27,6 +28,13 @@ def main(argv=None):
         (out / "spice" / f"{cell}.spice").write_text(spice.render(kit, cell))
         area = top.dbbox().width() * top.dbbox().height()
         print(f"{cell}: {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um, {area:.2f} um2")
+
+    # SCHEMATIC CELLS AND BENCHES
+    (out / "spice" / "comparator.spice").write_text(spice.render(kit, "comparator"))
+    (out / "benches").mkdir(exist_ok=True)
+    for bench in decks.benches():
+        (out / "benches" / f"{bench}.sp").write_text(decks.render(kit, bench))
+    print(f"comparator: schematic and benches {', '.join(decks.benches())}")
     return 0
 
 

@@ -5,16 +5,42 @@ import jinja2
 from shuttra.kit import ROOT
 
 
-def render(kit, cell, root=ROOT):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(Path(root) / "cells")),
+def size(kit, value):
+    return f"{round(value, 6):g}{kit.tech.size_unit}"
+
+
+def device(kit, kind, params, fingers=None, scale=1.0):
+    """The model and sizes of one device line, with `fingers` in place of the YAML's where given."""
+    fingers = params["fingers"] if fingers is None else fingers
+    width = params["finger_width"] * fingers * scale
+    words = [kit.tech.devices[kind]["model"], f"w={size(kit, width)}", f"l={size(kit, params['length'])}",
+             f"{kit.tech.fingers_parameter}={fingers}"]
+    return " ".join(words + kit.tech.junctions(width, fingers))
+
+
+def resistor(kit, params):
+    model = kit.tech.resistor
+    return f"{model['model']} w={size(kit, params['width'])} l={size(kit, params['length'])} {model['extra']}"
+
+
+def templates(folder):
+    """The Jinja2 environment of our SPICE templates in `folder`."""
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(folder)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
-    environment.filters["um"] = lambda value: f"{round(value, 6):g}u"
+
+
+def render(kit, cell, root=ROOT):
+    environment = templates(Path(root) / "cells")
+    environment.filters["um"] = lambda value: size(kit, value)
     template = environment.get_template(f"{cell}.spice.j2")
     models = {kind: device["model"] for kind, device in kit.tech.devices.items()}
+    sizes = kit.comparator if cell == "comparator" else kit.primitives[cell]
     return template.render(kit=kit.name, models=models, fingers_parameter=kit.tech.fingers_parameter,
-                           **kit.primitives[cell])
+                           nmos=lambda params, **more: device(kit, "nmos", params, **more),
+                           pmos=lambda params, **more: device(kit, "pmos", params, **more),
+                           resistor=lambda params: resistor(kit, params), **sizes)

@@ -504,3 +504,148 @@
   value: 4
   names: specification.limits.offset_mean
   says: min is above max
+
+# COMPARATOR
+- name: bias_current_missing
+  key: specification.bias_current_ua
+  delete: true
+  names: specification.bias_current_ua
+  says: missing
+
+- name: bias_current_zero
+  key: specification.bias_current_ua
+  value: 0
+  names: specification.bias_current_ua
+  says: not above zero
+
+- name: comparator_missing
+  key: comparator
+  delete: true
+  names: comparator
+  says: missing
+
+- name: comparator_stage_unknown
+  key: comparator.buffer
+  value: {gain: 2}
+  names: comparator.buffer
+  says: unknown
+
+- name: comparator_device_missing
+  key: comparator.latch.tail
+  delete: true
+  names: comparator.latch.tail
+  says: missing
+
+- name: comparator_device_key_unknown
+  key: comparator.latch.tail.width
+  value: 1.0
+  names: comparator.latch.tail.width
+  says: unknown
+
+- name: comparator_size_not_a_mapping
+  key: comparator.output.nor_pmos
+  value: 1.0
+  names: comparator.output.nor_pmos
+  says: mapping
+
+# The least widths are the model bins' least, 0.15 um on SG13G2 and 0.36 (NMOS) and
+# 0.42 um (PMOS) on SKY130
+- name: comparator_nmos_finger_below_minimum
+  key: comparator.latch.input.finger_width
+  names: comparator.latch.input.finger_width
+  says: minimum
+  sg13g2: {value: 0.145, least: 0.15}
+  sky130: {value: 0.355, least: 0.36}
+
+- name: comparator_pmos_finger_below_minimum
+  key: comparator.latch.reset.finger_width
+  names: comparator.latch.reset.finger_width
+  says: minimum
+  sg13g2: {value: 0.145, least: 0.15}
+  sky130: {value: 0.415, least: 0.42}
+
+- name: comparator_length_below_minimum
+  key: comparator.preamplifier.pair.length
+  names: comparator.preamplifier.pair.length
+  says: minimum
+  sg13g2: {value: 0.125, least: 0.13}
+  sky130: {value: 0.145, least: 0.15}
+
+- name: comparator_pmos_length_below_minimum
+  key: comparator.latch.pmos_cross.length
+  names: comparator.latch.pmos_cross.length
+  says: minimum
+  sg13g2: {value: 0.125, least: 0.13}
+  sky130: {value: 0.145, least: 0.15}
+
+- name: comparator_finger_off_grid
+  key: comparator.preamplifier.pair.finger_width
+  value: 2.0025
+  names: comparator.preamplifier.pair.finger_width
+  says: off the kit's
+
+- name: comparator_no_fingers
+  key: comparator.output.nor_nmos.fingers
+  value: 0
+  least: 1
+  names: comparator.output.nor_nmos.fingers
+  says: below 1
+
+- name: comparator_fingers_not_whole
+  key: comparator.output.nor_nmos.fingers
+  value: 1.5
+  names: comparator.output.nor_nmos.fingers
+  says: whole number
+
+- name: mirror_ratio_zero
+  key: comparator.preamplifier.mirror_ratio
+  value: 0
+  least: 1
+  names: comparator.preamplifier.mirror_ratio
+  says: below 1
+
+- name: mirror_ratio_text
+  key: comparator.preamplifier.mirror_ratio
+  value: four
+  names: comparator.preamplifier.mirror_ratio
+  says: whole number
+
+- name: load_width_below_minimum
+  key: comparator.preamplifier.load.width
+  names: comparator.preamplifier.load.width
+  says: minimum
+  sg13g2: {value: 0.495, least: 0.5}
+  sky130: {value: 0.345, least: 0.35}
+
+- name: load_length_below_minimum
+  key: comparator.preamplifier.load.length
+  value: 0.495
+  least: 0.5
+  names: comparator.preamplifier.load.length
+  says: minimum
+
+# res_xhigh_po is drawn at five widths alone
+- name: load_width_not_drawn
+  kits: [sky130]
+  key: comparator.preamplifier.load.width
+  value: 1.0
+  names: comparator.preamplifier.load.width
+  says: drawn widths
+
+- name: load_key_unknown
+  key: comparator.preamplifier.load.bends
+  value: 2
+  names: comparator.preamplifier.load.bends
+  says: unknown
+
+- name: evaluation_current_zero
+  key: comparator.latch.evaluation_current_ua
+  value: 0
+  names: comparator.latch.evaluation_current_ua
+  says: not above zero
+
+- name: evaluation_current_text
+  key: comparator.latch.evaluation_current_ua
+  value: fifty
+  names: comparator.latch.evaluation_current_ua
+  says: not a number

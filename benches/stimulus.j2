@@ -1,0 +1,23 @@
+{# Shared sources of the transient benches. Decision k evaluates from the rising clock edge at (k + 1/2) periods, and its input is set at the falling edge k periods in. #}
+{% macro clock(period_ns, edge_ps) -%}
+VCLK clk 0 PULSE(0 {vdd} {{ "%g" % (period_ns / 2 - edge_ps / 2000) }}n {{ edge_ps }}p {{ edge_ps }}p {{ "%g" % (period_ns / 2 - edge_ps / 1000) }}n {{ period_ns }}n)
+{%- endmacro %}
+
+{% macro steps(name, values, period_ns, edge_ps) -%}
+V{{ name }} {{ name }} 0 PWL(0 {{ values[0] }}
+{% for value in values[1:] %}
++ {{ "%g" % (loop.index * period_ns - edge_ps / 2000) }}n {{ values[loop.index0] }} {{ "%g" % (loop.index * period_ns + edge_ps / 2000) }}n {{ value }}
+{% endfor %}
++ )
+{%- endmacro %}
+
+{% macro comparator(vcm, bias_ua, load_ff, supply="vdd") -%}
+VCM common 0 {{ vcm }}
+EINP inp common difference 0 0.5
+EINN inn common difference 0 -0.5
+IBIAS {{ supply }} ibias {{ bias_ua }}u
+XDUT inp inn clk outp outn ibias {{ supply }} vss comparator
+VSS vss 0 0
+COUTP outp 0 {{ load_ff }}f
+COUTN outn 0 {{ load_ff }}f
+{%- endmacro %}

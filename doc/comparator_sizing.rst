@@ -1,0 +1,359 @@
+Comparator sizing
+=================
+
+We size the comparator by hand on its schematic, kit by kit, and check each hand
+figure against simulation. The topology is the same on both kits (see the README,
+section Comparator). Two runs make every figure below.
+
+- ``make figures KIT=...`` runs the op bench with the device probes of our own
+  complete decks and the delay bench at every corner, and prints the hand figures
+  beside the simulated ones. Hand figures use the formulas of shuttra.bench.hand.
+- ``signoff run signoff/comparator-KIT.toml`` measures the specification rows on
+  the schematic (items ROW/schematic), the offset over 40 mismatch samples at five
+  corners, and the planted wide-input fault.
+
+Offset and noise are budgeted at the lowest preamplifier gain over the seven
+corners, with signoff's resistor corners (res wcs and bcs on SG13G2, high and low on
+SKY130, at the ss and ff corners).
+
+Hand formulas
+-------------
+
+- Pair gm/ID by the EKV interpolation, 2 / (n·Ut·(1 + √(1 + 4·IC))), with the slope
+  factor n = 1.3, the oxide and mobility of the pair's model bin and mobility falling
+  as T^-1.5 from 27 °C. The side current is IBIAS times the mirror ratio over two.
+- Gain as gm/ID times the side current times the drawn load (sheet resistance of the
+  corner times squares).
+- Latch delay after Razavi's StrongARM analysis. The outputs first fall by the PMOS
+  threshold at the evaluation current, which leaves an imbalance of |Vthp| times the
+  latch input pair's gm/ID times the amplified input. Regeneration then takes
+  τ·ln((VDD/2) / imbalance), with τ the node capacitance over the cross-coupled gm at
+  the trip point of one latch side.
+- Output stage as three edges, the inverter, the NOR pulling down and the other NOR's
+  series PMOS pulling up, each moving its node through VDD/2 at the drive current of
+  its device with VDD/2 across it. The node capacitances come from each node's
+  admittance at 1 GHz.
+- Latch noise at the input as the differential kT/C of the two latch nodes over the
+  preamplifier gain. The integration factor of the latch noise estimate comes with
+  the noise bench.
+- Offset of each pair of devices as √2 times one device's threshold sigma (the kit's
+  matching figure over √(W·L)), the latch input pair over the preamplifier gain, the
+  NMOS cross pair over the gain and the latch's integration gain (gm/ID times Vth of
+  the input pair), and the loads as √2 times the resistor sigma over the pair's
+  gm/ID.
+- A 20 % wider INP device gives −ln(1.2) / (gm/ID) of offset, exact in weak inversion.
+
+SKY130
+------
+
+.. list-table:: Sizes (kits/sky130.yaml)
+   :header-rows: 1
+
+   * - Block
+     - W, fingers × finger width (µm)
+     - L (µm)
+   * - preamplifier pair
+     - 4 × 3.0
+     - 0.5
+   * - loads, res_xhigh_po
+     - w 2.85
+     - 14.0
+   * - mirror reference, 5 µA
+     - 2 × 1.0
+     - 1.0
+   * - tail, ratio 13, 65 µA
+     - 26 × 1.0
+     - 1.0
+   * - latch input pair
+     - 2 × 1.0
+     - 0.3
+   * - latch tail
+     - 1 × 1.0
+     - 0.15
+   * - NMOS cross pair
+     - 1 × 1.5
+     - 0.15
+   * - PMOS cross pair
+     - 1 × 1.0
+     - 0.15
+   * - reset switches
+     - 1 × 0.5
+     - 0.15
+   * - inverters, NMOS and PMOS
+     - 0.5 and 1.5
+     - 0.15
+   * - NOR gates, NMOS and PMOS
+     - 1.0 and 2 × 1.0
+     - 0.15
+
+Recovery binds this design. After 200 mV the pair is fully switched and its outputs
+sit 2·I·R apart, while 1 mV brings gm/ID·I·R·1 mV, about 110 times less. The low
+phase must cover about seven time constants, so the output time constant stays near
+120 ps at the ss corners, and with about 10 fF on each output that sets 31 µA per
+side. A sizing at 20 µA per side decided all twelve 1 mV decisions of the decide
+bench wrongly at five corners. The loads are drawn at 2.85 µm by 14 µm, 0.73 %
+sigma by the kit's body term of 4.64 %/√(w·l).
+
+.. list-table:: Preamplifier (make figures KIT=sky130)
+   :header-rows: 1
+
+   * - Corner
+     - gm/ID hand
+     - gm/ID simulated
+     - gain hand
+     - gain simulated
+   * - ss_cold
+     - 16.0
+     - 17.9
+     - 5.88
+     - 6.26
+   * - ff_hot
+     - 10.3
+     - 13.4
+     - 2.80
+     - 3.47
+
+The lowest simulated gain is 3.47 at ff_hot, with the loads at the res low corner.
+The hand gm/ID reads 10 to 20 % low, since a fixed slope factor and mobility law
+miss the model's bin.
+
+.. list-table:: Latch at ss_cold (make figures KIT=sky130)
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Simulated
+   * - τ
+     - 106 ps at the trip point of one latch side
+     - 50.4 ps, latch nodes parting from 20 to 200 mV in the delay bench
+   * - latch delay
+     - 404 ps
+     - latch and output stage 560 ps in all
+   * - output stage
+     - 156 ps
+     -
+
+At 1.62 V and −40 °C both devices of a latch side sit near threshold at VDD/2, so the
+trip-point τ overstates the regeneration, where the NMOS cross pair pulls from well
+above threshold. At tt the two read 18.7 and 36.7 ps.
+
+The latch nodes hold 5.2 fF each at ss_cold. Their kT/C at the input is 0.18 mV there
+and 0.37 mV at ff_hot, the lowest gain.
+
+.. list-table:: Offset, one sigma at the input (hand from make figures KIT=sky130, simulated from signoff run over 40 samples)
+   :header-rows: 1
+
+   * - Corner
+     - pair
+     - latch input
+     - cross pair
+     - loads
+     - hand total
+     - simulated
+   * - tt
+     - 2.16
+     - 1.84
+     - 1.44
+     - 0.66
+     - 3.25
+     - 3.27
+   * - ss_cold
+     - 2.16
+     - 1.40
+     - 0.89
+     - 0.58
+     - 2.78
+     - 2.80
+   * - ss_hot
+     - 2.16
+     - 1.89
+     - 2.08
+     - 0.80
+     - 3.64
+     - 3.18
+   * - ff_cold
+     - 2.16
+     - 1.90
+     - 1.15
+     - 0.56
+     - 3.15
+     - 3.48
+   * - ff_hot
+     - 2.16
+     - 2.53
+     - 2.62
+     - 0.77
+     - 4.30
+     - 4.44
+
+The simulated mean at tt is +0.73 mV. The worst sigma, 4.44 mV at ff_hot, meets our
+5 mV target.
+
+The static current of the preamplifier and its reference costs (5 + 65) µA ×
+1.80 V × 2 ns = 252 fJ per decision at tt by hand, which alone exceeds our aim of half
+the 500 fJ limit. The energy bench that measures the whole is not written yet.
+
+SG13G2
+------
+
+.. list-table:: Sizes (kits/sg13g2.yaml)
+   :header-rows: 1
+
+   * - Block
+     - W, fingers × finger width (µm)
+     - L (µm)
+   * - preamplifier pair
+     - 6 × 2.0
+     - 0.3
+   * - loads, rppd
+     - w 0.5
+     - 29.0
+   * - mirror reference, 4.5 µA
+     - 2 × 1.0
+     - 0.5
+   * - tail, ratio 8, 36 µA
+     - 16 × 1.0
+     - 0.5
+   * - latch input pair
+     - 2 × 1.5
+     - 0.2
+   * - latch tail
+     - 2 × 2.15
+     - 0.13
+   * - NMOS cross pair
+     - 1 × 2.0
+     - 0.3
+   * - PMOS cross pair
+     - 1 × 2.0
+     - 0.15
+   * - reset switches
+     - 1 × 0.85
+     - 0.13
+   * - inverters, NMOS and PMOS
+     - 0.3 and 1.5
+     - 0.13
+   * - NOR gates, NMOS and PMOS
+     - 1.05 and 1.8
+     - 0.13
+
+The supply binds this design. At ss_cold the latch has 1.08 V and both its devices
+start near threshold, so the delay is 668 ps against the 700 ps limit, with 32 ps
+left for the layout. SG13G2 has reverse short-channel behaviour, so the pair, the
+latch input pair and the NMOS cross pair are drawn longer than the minimum, where
+their threshold is lower, and a cross pair at 0.13 µm was slower. The loads of
+0.5 µm by 29 µm have 0.54 % sigma by rppd's sheet, width and length terms.
+
+.. list-table:: Preamplifier (make figures KIT=sg13g2)
+   :header-rows: 1
+
+   * - Corner
+     - gm/ID hand
+     - gm/ID simulated
+     - gain hand
+     - gain simulated
+   * - ss_cold
+     - 29.1
+     - 25.8
+     - 8.68
+     - 5.16
+   * - ff_hot
+     - 17.9
+     - 15.9
+     - 4.37
+     - 3.55
+
+The lowest simulated gain is 3.55 at ff_hot, with the loads at res bcs. The hand gain
+reads high because it leaves out the pair's output conductance, and its gm/ID, from
+the model's low-field mobility, reads 10 % high.
+
+.. list-table:: Latch at ss_cold (make figures KIT=sg13g2)
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Simulated
+   * - τ
+     - 34.3 ps at the trip point of one latch side
+     - 89.8 ps, latch nodes parting from 20 to 200 mV in the delay bench
+   * - latch delay
+     - 152 ps
+     - latch and output stage 668 ps in all
+   * - output stage
+     - 116 ps
+     -
+
+Here the trip-point τ understates the regeneration, since during evaluation the
+NMOS cross pair's sources sit on the drain nodes above ground and the PMOS pair turns
+on late at 1.08 V. The latch nodes hold 9.3 fF each at ss_cold. Their kT/C at the
+input is 0.16 mV there and 0.29 mV at ff_hot.
+
+.. list-table:: Offset, one sigma at the input (hand from make figures KIT=sg13g2, simulated from signoff run over 40 samples)
+   :header-rows: 1
+
+   * - Corner
+     - pair
+     - latch input
+     - cross pair
+     - loads
+     - hand total
+     - simulated
+   * - tt
+     - 2.91
+     - 1.63
+     - 0.57
+     - 0.37
+     - 3.40
+     - 3.59
+   * - ss_cold
+     - 2.91
+     - 1.38
+     - 0.37
+     - 0.30
+     - 3.25
+     - 3.20
+   * - ss_hot
+     - 2.91
+     - 1.99
+     - 0.87
+     - 0.47
+     - 3.66
+     - 3.85
+   * - ff_cold
+     - 2.91
+     - 1.41
+     - 0.46
+     - 0.31
+     - 3.28
+     - 3.49
+   * - ff_hot
+     - 2.91
+     - 2.01
+     - 1.19
+     - 0.48
+     - 3.76
+     - 5.08
+
+The simulated mean at tt is −0.48 mV. At ff_hot the sigma, 5.08 mV, is 0.08 mV over
+our 5 mV target and inside the 6 mV limit. The hand budget reads a quarter low there.
+It leaves out the PMOS cross pair, the reset switches and the mobility terms of the
+kit's mismatch section.
+
+The static current costs (4.5 + 36) µA × 1.20 V × 2 ns = 97 fJ per decision at tt by
+hand, under our aim of half the 250 fJ limit. The energy bench that measures the
+whole is not written yet.
+
+Planted wide input
+------------------
+
+.. list-table:: INP device 20 % wider, offset at tt
+   :header-rows: 1
+
+   * - Kit
+     - Hand, −ln(1.2)/(gm/ID)
+     - Simulated mean over 40 samples
+   * - SG13G2
+     - −8.82 mV (gm/ID 20.7)
+     - −7.98 mV
+   * - SKY130
+     - −11.6 mV (gm/ID 15.7)
+     - −13.56 mV

@@ -7,8 +7,10 @@ quantizer. One description lands on IHP SG13G2 and on SKY130.
 
 Both kits carry the same four cells, drawn by the same primitive code: diffpair,
 ptap_ring and a test cell for each device type (nmos_device, pmos_device). They are
-drawn, checked and run through signoff on both kits. Everything else of the plan
-stands in signoff/pending with its reason.
+drawn, checked and run through signoff on both kits. The comparator exists as a
+schematic on both kits, measured by signoff at every corner with its op, offset,
+delay and decide benches. Everything else of the plan stands in signoff/pending with
+its reason.
 
 ## Running
 
@@ -21,7 +23,7 @@ make test   # the tests: pytest, then make check on every kit
 
 | Command | Result |
 |---|---|
-| `make views KIT=sky130` | build/sky130/gds/CELL.gds and build/sky130/spice/CELL.spice for every cell in kits/sky130.yaml |
+| `make views KIT=sky130` | build/sky130/gds/CELL.gds and build/sky130/spice/CELL.spice for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches |
 | `make extract KIT=sky130` | the netlists that `signoff extract` writes from the built layouts, moved to build/sky130/extracted |
 | `make check KIT=sky130` | builds and extracts every kit, then the ring, centroid and topology checks |
 | `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml` |
@@ -52,11 +54,14 @@ netlists that the topology check compares.
 | shuttra/primitives | diffpair, ptap_ring, the device test cells, the common-centroid patterns |
 | shuttra/views | GDS and SPICE writers (`python -m shuttra.views`) |
 | shuttra/checks | ring, centroid and topology checks (`python -m shuttra.checks`) |
+| shuttra/cells | the comparator's sizes as the loader reads them |
+| shuttra/bench | bench rendering, our own complete decks, hand figures, and the measurements read from waveforms (`python3 -m shuttra.bench`) |
 | cells | Jinja2 schematics of the cells |
+| benches | Jinja2 testbenches of the comparator |
 | benches/studies | short ngspice studies behind design decisions |
 | signoff | signoff configurations, the locked limits and the pending list |
 | tests | pytest, tests/cases (our inputs), tests/faults (planted faults) |
-| doc | design review table and design decisions |
+| doc | design review table, design decisions and the comparator sizing |
 
 The locked limits in signoff/*.limits.toml are copies of the lock, made with
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited. signoff compares
@@ -104,6 +109,43 @@ layouts. `signoff extract` writes build/extracted/CELL.spice for either kit, so
 Each cell's area is the `area_um2` figure of its signoff run, and `.ci/run` prints
 both runs' verdicts and signoff/pending at its end.
 
+## Comparator
+
+The comparator is one schematic template for both kits, cells/comparator.spice.j2,
+with every size a figure of the kit's YAML file under `comparator`.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | differential input at the kit's common mode, 0.75 V on SG13G2 and 1.20 V on SKY130 |
+| CLK | input | evaluates while high |
+| OUTP, OUTN | output | the last decision, held through CLK low, OUTP high when INP was above INN |
+| IBIAS | input | 10 uA into the tail mirror's reference |
+| VDD, VSS | supply | core supply and substrate |
+
+- The preamplifier is an NMOS pair with poly resistor loads (rppd on SG13G2,
+  res_xhigh_po on SKY130) and a tail fed from IBIAS by a mirror. Nothing switches
+  it.
+- The StrongARM latch has its input pair on the preamplifier outputs, cross-coupled
+  NMOS and PMOS pairs, four PMOS reset switches and a clocked tail.
+- Two equal inverters drive an SR latch of two NOR gates. Each NOR takes its set
+  input on the PMOS next to VDD, so both latch nodes see the same load.
+
+The benches are Jinja2 templates in benches/, rendered into build/KIT/benches with
+`{vdd}` left for signoff. Each transient bench writes its waveforms with `wrdata`,
+and shuttra.bench reads the decisions from them as the bench's `post` command.
+
+| Bench | Prints | Method |
+|---|---|---|
+| op | tail_margin_mv, latch_margin_mv | the two headroom rules at the static point with CLK low and equal inputs. A replica of the tail gives its saturation voltage (the model's, floored at 4kT/q), and a replica latch input device, drain at VDD, gives Vgs at the stated evaluation current |
+| offset | offset_mv | three ramp stages in one run: 11 levels 9.6 mV apart over ±48 mV, then 9 levels 0.96 mV apart and 9 levels 0.096 mV apart inside the bracket found, 29 decisions in all. The input steps at each CLK falling edge |
+| delay | delay_ps | +200, −200, +1, +200 and −1 mV, the input changed at each falling edge. The worse of the two 1 mV decisions, clock 50 % to the deciding output's 50 % |
+| decide | wrong_decisions, wrong_held_outputs | 24 decisions of +200, −1, −200 and +1 mV while VDD steps from the corner's value to the kit's minimum and maximum and back over whole low phases, the clock swinging to VDD |
+
+Our own tests render the same benches as complete decks, with the models of a
+corner of the locked limits, and run them with ngspice directly
+(shuttra.bench.decks.run). The comparator sizing note gives the hand figures beside
+the simulated ones.
+
 ## Listed misses
 
 A test that shows a known fault stays in as a strict expected failure, so CI passes
@@ -112,4 +154,5 @@ while the fault stands and fails once it is mended, until the mark is taken off.
 | Test | Fault |
 |---|---|
 | tests/test_kit.py::test_ring_at_the_least_inside_keeps_its_spacing | the least ring inside the loader accepts (0.15 um) breaks the tap spacing across it on both kits |
+| tests/test_second_checks.py::test_delay_follows_the_latch_time_constant[sg13g2] | the SG13G2 latch nodes hover near 0.57 V for about 150 ps at tt before they part, which the hand delay leaves out, so the delay reads 2.1 times the hand figure |
 
