@@ -2,8 +2,9 @@ Comparator sizing
 =================
 
 We size the comparator by hand on its schematic, kit by kit, and check each hand
-figure against simulation. The topology is the same on both kits (see the README,
-section Comparator). Two runs make every figure below.
+figure against simulation. The topology is the same on both kits (shuttra, section
+Comparator). Two runs make every figure below, except the few marked as scratch
+trials that we did not keep.
 
 - ``make figures KIT=...`` runs the op bench with the device probes of our own
   complete decks and the delay bench at every corner, and prints the hand figures
@@ -90,8 +91,8 @@ Recovery binds this design. After 200 mV the pair is fully switched and its outp
 sit 2·I·R apart, while 1 mV brings gm/ID·I·R·1 mV, about 110 times less. The low
 phase must cover about seven time constants, so the output time constant stays near
 120 ps at the ss corners, and with about 10 fF on each output that sets 31 µA per
-side. A sizing at 20 µA per side decided all twelve 1 mV decisions of the decide
-bench wrongly at five corners. The loads are drawn at 2.85 µm by 14 µm, 0.73 %
+side. A trial sizing at 20 µA per side, in a scratch copy we did not keep, decided
+all twelve 1 mV decisions of the decide bench wrongly at five corners. The loads are drawn at 2.85 µm by 14 µm, 0.73 %
 sigma by the kit's body term of 4.64 %/√(w·l).
 
 .. list-table:: Preamplifier (make figures KIT=sky130)
@@ -191,7 +192,8 @@ The simulated mean at tt is +0.73 mV. The worst sigma, 4.44 mV at ff_hot, meets 
 
 The static current of the preamplifier and its reference costs (5 + 65) µA ×
 1.80 V × 2 ns = 252 fJ per decision at tt by hand, which alone exceeds our aim of half
-the 500 fJ limit. The energy bench that measures the whole is not written yet.
+the 500 fJ limit. A scratch deck by the energy bench's method, which we did not keep,
+gave 390 fJ in all. The energy bench is not written yet.
 
 SG13G2
 ------
@@ -240,8 +242,8 @@ The supply binds this design. At ss_cold the latch has 1.08 V and both its devic
 start near threshold, so the delay is 668 ps against the 700 ps limit, with 32 ps
 left for the layout. SG13G2 has reverse short-channel behaviour, so the pair, the
 latch input pair and the NMOS cross pair are drawn longer than the minimum, where
-their threshold is lower, and a cross pair at 0.13 µm was slower. The loads of
-0.5 µm by 29 µm have 0.54 % sigma by rppd's sheet, width and length terms.
+their threshold is lower. A cross pair at 0.13 µm was slower in a scratch trial. The
+loads of 0.5 µm by 29 µm have 0.54 % sigma by rppd's sheet, width and length terms.
 
 .. list-table:: Preamplifier (make figures KIT=sg13g2)
    :header-rows: 1
@@ -339,8 +341,8 @@ It leaves out the PMOS cross pair, the reset switches and the mobility terms of 
 kit's mismatch section.
 
 The static current costs (4.5 + 36) µA × 1.20 V × 2 ns = 97 fJ per decision at tt by
-hand, under our aim of half the 250 fJ limit. The energy bench that measures the
-whole is not written yet.
+hand. A scratch deck by the energy bench's method, which we did not keep, gave 223 fJ
+in all, over our aim of half the 250 fJ limit. The energy bench is not written yet.
 
 Planted wide input
 ------------------

@@ -108,6 +108,14 @@ measures the first headroom rule at every corner on the comparator itself, held 
 row tail_margin, and the second by row latch_margin. The comparator sizing note gives
 the margins.
 
+Bias current
+------------
+
+Each kit file gives the current the benches feed into IBIAS, 4.5 µA on SG13G2 and
+5 µA on SKY130. The benches draw it from their own VDD source, so the energy bench
+will count it. The tail mirrors it by 8 on SG13G2 and 13 on SKY130, and the
+note Comparator sizing gives the reasons.
+
 Latch noise
 -----------
 

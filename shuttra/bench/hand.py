@@ -16,8 +16,7 @@ def systematic_offset_mv(gm_over_id, ratio):
     """The offset of a pair whose INP device is `ratio` times wider than its partner.
 
     At equal currents the wider device needs ln(ratio) / (gm/ID) less gate drive, exact in
-    weak inversion and within a few percent in moderate inversion. The comparator then
-    flips with INP below INN, so the offset is negative.
+    weak inversion. The comparator then flips with INP below INN, so the offset is negative.
     """
     return -1e3 * math.log(ratio) / gm_over_id
 

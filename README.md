@@ -27,6 +27,7 @@ make test   # the tests: pytest, then make check on every kit
 | `make extract KIT=sky130` | the netlists that `signoff extract` writes from the built layouts, moved to build/sky130/extracted |
 | `make check KIT=sky130` | builds and extracts every kit, then the ring, centroid and topology checks |
 | `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml` |
+| `make figures KIT=sky130` | the hand and simulated figures of the comparator sizing note, at every corner |
 | `make study-headroom` | Vgs of one input pair side at ss_cold and tt (benches/studies/headroom.sp) |
 | `make study-headroom-sweep` | tail voltage left against pair width, current and common mode at ss_cold (benches/studies/headroom_sweep.sp) |
 
@@ -119,7 +120,7 @@ with every size a figure of the kit's YAML file under `comparator`.
 | INP, INN | input | differential input at the kit's common mode, 0.75 V on SG13G2 and 1.20 V on SKY130 |
 | CLK | input | evaluates while high |
 | OUTP, OUTN | output | the last decision, held through CLK low, OUTP high when INP was above INN |
-| IBIAS | input | 10 uA into the tail mirror's reference |
+| IBIAS | input | the kit's bias current into the tail mirror's reference, 4.5 uA on SG13G2 and 5 uA on SKY130 |
 | VDD, VSS | supply | core supply and substrate |
 
 - The preamplifier is an NMOS pair with poly resistor loads (rppd on SG13G2,
