@@ -8,11 +8,11 @@ comparator decide: 1 mV decisions after 200 mV of the other sign while the suppl
 VDD vdd 0 PWL(0 {{ supplies[0] }}
 {% for level in supplies[1:] %}
 {% if level != supplies[loop.index0] %}
-+ {{ "%g" % (loop.index * period_ns) }}n {{ supplies[loop.index0] }} {{ "%g" % ((loop.index + 0.5) * period_ns - edge_ps / 2000) }}n {{ level }}
++ {{ "%g" % (loop.index * period_ns) }}n {{ supplies[loop.index0] }} {{ "%g" % ((loop.index + 1) * period_ns - high_ns - edge_ps / 2000) }}n {{ level }}
 {% endif %}
 {% endfor %}
 + )
-VPHASE phase 0 PULSE(0 1 {{ "%g" % (period_ns / 2 - edge_ps / 2000) }}n {{ edge_ps }}p {{ edge_ps }}p {{ "%g" % (period_ns / 2 - edge_ps / 1000) }}n {{ period_ns }}n)
+VPHASE phase 0 {{ stimulus.pulse(1, period_ns, high_ns, edge_ps) }}
 BCLK clk 0 v = v(vdd) * v(phase)
 {{ stimulus.comparator(vcm, bias_ua, load_ff) }}
 

@@ -1,7 +1,7 @@
 {% import "stimulus.j2" as stimulus %}
 comparator delay: 1 mV of each sign after 200 mV of the other, clock edge to the deciding output
 VDD vdd 0 {vdd}
-{{ stimulus.clock(period_ns, edge_ps) }}
+{{ stimulus.clock(period_ns, high_ns, edge_ps) }}
 {{ stimulus.comparator(vcm, bias_ua, load_ff) }}
 
 * INPUT

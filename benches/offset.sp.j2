@@ -2,7 +2,7 @@
 comparator offset: slow ramp search in three stages, noise off
 .param start=-48m step=9.6m
 VDD vdd 0 {vdd}
-{{ stimulus.clock(period_ns, edge_ps) }}
+{{ stimulus.clock(period_ns, high_ns, edge_ps) }}
 {{ stimulus.comparator(vcm, bias_ua, load_ff) }}
 
 * INPUT

@@ -9,7 +9,8 @@ XDUT inp inn clk outp outn ibias vdd vss comparator
 COUTP outp 0 {{ load_ff }}f
 COUTN outn 0 {{ load_ff }}f
 
-* The SR latch holds a decision, not its metastable point
+* Start the SR latch from a held decision. ngspice may still settle at its metastable point, which the
+* margins do not depend on.
 .nodeset v(outp)=0 v(outn)={{ "{vdd}" }}
 
 * TAIL REPLICA

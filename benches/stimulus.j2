@@ -1,6 +1,10 @@
-{# Shared sources of the transient benches. Decision k evaluates from the rising clock edge at (k + 1/2) periods, and its input is set at the falling edge k periods in. #}
-{% macro clock(period_ns, edge_ps) -%}
-VCLK clk 0 PULSE(0 {vdd} {{ "%g" % (period_ns / 2 - edge_ps / 2000) }}n {{ edge_ps }}p {{ edge_ps }}p {{ "%g" % (period_ns / 2 - edge_ps / 1000) }}n {{ period_ns }}n)
+{# Shared sources of the transient benches. Decision k evaluates from the rising clock edge one high phase before (k + 1) periods, and its input is set at the falling edge k periods in. #}
+{% macro pulse(high, period_ns, high_ns, edge_ps) -%}
+PULSE(0 {{ high }} {{ "%g" % (period_ns - high_ns - edge_ps / 2000) }}n {{ edge_ps }}p {{ edge_ps }}p {{ "%g" % (high_ns - edge_ps / 1000) }}n {{ period_ns }}n)
+{%- endmacro %}
+
+{% macro clock(period_ns, high_ns, edge_ps) -%}
+VCLK clk 0 {{ pulse("{vdd}", period_ns, high_ns, edge_ps) }}
 {%- endmacro %}
 
 {% macro steps(name, values, period_ns, edge_ps) -%}
@@ -11,12 +15,12 @@ V{{ name }} {{ name }} 0 PWL(0 {{ values[0] }}
 + )
 {%- endmacro %}
 
-{% macro comparator(vcm, bias_ua, load_ff, supply="vdd") -%}
+{% macro comparator(vcm, bias_ua, load_ff) -%}
 VCM common 0 {{ vcm }}
 EINP inp common difference 0 0.5
 EINN inn common difference 0 -0.5
-IBIAS {{ supply }} ibias {{ bias_ua }}u
-XDUT inp inn clk outp outn ibias {{ supply }} vss comparator
+IBIAS vdd ibias {{ bias_ua }}u
+XDUT inp inn clk outp outn ibias vdd vss comparator
 VSS vss 0 0
 COUTP outp 0 {{ load_ff }}f
 COUTN outn 0 {{ load_ff }}f

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from shuttra.kit import ROOT
-from shuttra.views.spice import device, templates
+from shuttra.views.spice import helpers, templates
 
 # Largest transient step, which holds the delay to about 1 ps
 STEP_PS = 10
@@ -18,7 +18,7 @@ def benches(root=ROOT):
 def context(kit):
     spec = kit.specification
     clock = spec["clock"]
-    return {
+    return helpers(kit) | {
         "kit": kit.name,
         "vcm": spec["common_mode_v"],
         "vdd_minimum": spec["supply_v"]["minimum"],
@@ -30,8 +30,6 @@ def context(kit):
         "bias_ua": spec["bias_current_ua"],
         "step_ps": STEP_PS,
         "comparator": kit.comparator,
-        "nmos": lambda params, **more: device(kit, "nmos", params, **more),
-        "pmos": lambda params, **more: device(kit, "pmos", params, **more),
         "probe": kit.tech.probe,
     }
 

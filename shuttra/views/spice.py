@@ -23,6 +23,15 @@ def resistor(kit, params):
     return f"{model['model']} w={size(kit, params['width'])} l={size(kit, params['length'])} {model['extra']}"
 
 
+def helpers(kit):
+    """The device and resistor writers that the schematic and bench templates call."""
+    return {
+        "nmos": lambda params, **more: device(kit, "nmos", params, **more),
+        "pmos": lambda params, **more: device(kit, "pmos", params, **more),
+        "resistor": lambda params: resistor(kit, params),
+    }
+
+
 def templates(folder):
     """The Jinja2 environment of our SPICE templates in `folder`."""
     return jinja2.Environment(
@@ -41,6 +50,4 @@ def render(kit, cell, root=ROOT):
     models = {kind: device["model"] for kind, device in kit.tech.devices.items()}
     sizes = kit.comparator if cell == "comparator" else kit.primitives[cell]
     return template.render(kit=kit.name, models=models, fingers_parameter=kit.tech.fingers_parameter,
-                           nmos=lambda params, **more: device(kit, "nmos", params, **more),
-                           pmos=lambda params, **more: device(kit, "pmos", params, **more),
-                           resistor=lambda params: resistor(kit, params), **sizes)
+                           **helpers(kit), **sizes)
