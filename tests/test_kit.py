@@ -7,6 +7,7 @@ import yaml
 from shuttra import kit, primitives
 from shuttra.kit import KitError
 from shuttra.kit.geometry import um
+from shuttra.primitives import rings
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = {"sg13g2": "ihp-sg13g2", "sky130": "sky130"}
@@ -49,6 +50,14 @@ def rewrite(name, path, case):
     return path
 
 
+def value_at(loaded, dotted):
+    node = {"primitives": loaded.primitives, "comparator": loaded.comparator,
+            "specification": loaded.specification}
+    for part in dotted.split("."):
+        node = node[part]
+    return node
+
+
 def reason(path, key=None, name=None):
     """Loads a bad kit, by name or path, and returns the reason after its file and key."""
     with pytest.raises(KitError) as caught:
@@ -82,7 +91,7 @@ def test_rewritten_good_kit_loads(name, tmp_path):
 
 # ONE BAD KEY
 
-@pytest.mark.parametrize("name, case", for_kits(KEY_CASES))
+@pytest.mark.parametrize("name, case", [p for p in for_kits(KEY_CASES) if "says" in p.values[1]])
 def test_bad_key_is_refused(name, case, tmp_path, monkeypatch):
     for variable, value in case.get("environment", {}).items():
         if value is None:
@@ -109,29 +118,63 @@ def test_limit_value_is_accepted(name, case, tmp_path):
     assert (limit - case["value"]) * (1 if bound == "least" else -1) == pytest.approx(step)
 
     path = rewrite(name, tmp_path / f"{name}.yaml", {"key": case["key"], "value": limit})
-    loaded = kit.load(str(path))
-    node = {"primitives": loaded.primitives, "comparator": loaded.comparator,
-            "specification": loaded.specification}
-    for part in case["key"].split("."):
-        node = node[part]
-    assert node == limit
+    assert value_at(kit.load(str(path)), case["key"]) == limit
 
 
-# A ring's sides face each other across its inside, so the least inside the loader
-# accepts must keep the kit's tap and metal1 spacing across it. Listed miss: the loader
-# takes the least diffusion width as the least inside, which the issue on checks and
-# loader limits replaces with the least opening from the kit's rules.
-@pytest.mark.xfail(strict=True, reason="listed miss: the least ring inside breaks the kit's spacing")
+# GOOD VALUES
+
+@pytest.mark.parametrize("name, case", [p for p in for_kits(KEY_CASES) if "says" not in p.values[1]])
+def test_good_value_is_accepted(name, case, tmp_path):
+    path = rewrite(name, tmp_path / f"{name}.yaml", case)
+    assert value_at(kit.load(str(path)), case["key"]) == case["value"]
+
+
+# RING OPENINGS
+# The least opening takes each layer's hole to be the opening less the layer's reach on
+# both sides, so every layer the ring draws must stay out of that hole
 @pytest.mark.parametrize("name", KITS)
-def test_ring_at_the_least_inside_keeps_its_spacing(name):
+def test_ring_layers_stay_out_of_their_holes(name):
     loaded = kit.load(name)
-    least = next(case["least"] for case in KEY_CASES if case["name"] == "inner_width_below_minimum")
-    loaded.primitives["ptap_ring"]["inner_width"] = least
+    params = loaded.primitives["ptap_ring"]
+    least, _ = rings.least_opening(loaded.tech, um(params["tap_width"]))
+    params["inner_width"] = params["inner_height"] = least / 1000
     layout, top = primitives.build(loaded, "ptap_ring")
-    for role, rule in (("tap", "diffusion.space"), ("metal1", "metal1.space")):
+
+    opening = db.Box(0, 0, least, least)
+    for role, reach, _, _ in loaded.tech.ptap_loop_rules(um(params["tap_width"])):
         shapes = db.Region(top.begin_shapes_rec(loaded.tech.layer(layout, role)))
-        too_close = shapes.space_check(um(loaded.tech.rules[rule]))
-        assert too_close.is_empty(), f"{role} of a ring {least} um wide inside breaks {rule}"
+        assert not shapes.is_empty(), f"the ring draws no {role}"
+        inside = shapes & db.Region(opening.enlarged(-reach, -reach))
+        assert inside.is_empty(), f"{role} reaches further into the hole than {reach} nm"
+
+
+# A strap wider than each kit's wide-metal widths takes the wider metal1 space
+@pytest.mark.parametrize("name, width, rule", [
+    ("sg13g2", 0.3, "M1.b"),
+    ("sg13g2", 0.305, "M1.e"),
+    ("sg13g2", 10.0, "M1.e"),
+    ("sg13g2", 10.005, "M1.f"),
+    ("sky130", 3.0, "m1.2"),
+    ("sky130", 3.005, "m1.3b"),
+])
+def test_metal1_space_of_wide_straps(name, width, rule):
+    found = {role: space for role, _, space, _ in kit.load(name).tech.ptap_loop_rules(um(width))}
+    assert found["metal1"][0] == rule
+
+
+# The implant sets the least opening under a 10 um strap and metal1 above it
+@pytest.mark.parametrize("width, least, rule", [(10.0, 370, "pSD.b"), (10.005, 600, "M1.f")])
+def test_least_opening_takes_the_widest_need(width, least, rule):
+    found, reason = rings.least_opening(kit.load("sg13g2").tech, um(width))
+    assert found == least
+    assert reason.startswith(f"the kit's {rule} space")
+
+
+# Both kits' straps need more than the least device width, so a made-up size takes the other branch
+def test_least_finger_names_what_sets_it():
+    sizes = {"min_width": 2.0, "model": "nokit_nmos"}
+    assert primitives.least_finger(sizes, 1.29, "the straps") == (2.0, "the least width of nokit_nmos")
+    assert primitives.least_finger(sizes, 2.005, "the straps") == (2.005, "the straps")
 
 
 # Only the SG13G2 PCells leave a finger uncontacted
@@ -166,7 +209,13 @@ def test_file_edits_find_their_text(name, case):
     assert good(name).read_text().count(case["replace"]["old"]) == 1
 
 
-def test_kit_name_without_file():
+def test_unknown_kit_name_lists_the_known_kits():
     path = ROOT / "kits" / "nokit.yaml"
     assert not path.exists()
-    assert "no such kit file" in reason(path, name="nokit")
+    assert reason(path, name="nokit") == "no such kit file, and 'nokit' is not one of the known kits sg13g2, sky130"
+
+
+def test_known_kit_name_without_file(tmp_path):
+    with pytest.raises(KitError) as caught:
+        kit.load("sg13g2", root=tmp_path)
+    assert str(caught.value) == f"{tmp_path / 'kits' / 'sg13g2.yaml'}: no such kit file"

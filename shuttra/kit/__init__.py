@@ -1,6 +1,7 @@
 import importlib
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,7 +101,8 @@ class Reader:
             self.fail(key, f"{value!r} is not one of {', '.join(sorted(choices))}")
         return value
 
-    def length(self, value, key, least, grid, problem=None):
+    def length(self, value, key, least, grid, problem=None, reason=None):
+        """A length on the grid and at least `least`, with `reason` the rule or drawing that sets it."""
         value = self.number(value, key)
         steps = value / grid
         if abs(steps - round(steps)) > 1e-6:
@@ -108,7 +110,8 @@ class Reader:
         if problem and problem(value):
             self.fail(key, problem(value))
         if value < least - 1e-9:
-            self.fail(key, f"{value} um is below the minimum of {least} um")
+            setter = f", set by {reason}" if reason else ""
+            self.fail(key, f"{value} um is below the minimum of {least:g} um{setter}")
         return value
 
 
@@ -148,8 +151,12 @@ def read_specification(reader, spec):
 
 def load(kit, root=ROOT):
     """Reads kits/KIT.yaml (or a YAML path) and refuses any bad input before drawing."""
-    source = Path(kit) if str(kit).endswith(".yaml") else Path(root) / "kits" / f"{kit}.yaml"
+    named = not str(kit).endswith(".yaml")
+    source = Path(root) / "kits" / f"{kit}.yaml" if named else Path(kit)
     if not source.is_file():
+        if named and str(kit) not in KITS:
+            raise KitError(f"{source}: no such kit file, and {str(kit)!r} is not one of the known kits "
+                           f"{', '.join(sorted(KITS))}")
         raise KitError(f"{source}: no such kit file")
     reader = Reader(source)
     try:
@@ -164,7 +171,11 @@ def load(kit, root=ROOT):
 
     name = reader.text(data["kit"], "kit", KITS)
     signoff_kit = reader.text(data["signoff_kit"], "signoff_kit")
-    path = Path(os.path.expandvars(reader.text(data["path"], "path")))
+    written = reader.text(data["path"], "path")
+    for variable in re.findall(r"\$\{?(\w+)", written):
+        if variable not in os.environ:
+            reader.fail("path", f"{variable} is not set, so {written} names no folder")
+    path = Path(os.path.expandvars(written))
     if not path.is_dir():
         reader.fail("path", f"kit path {path} does not exist")
 

@@ -57,6 +57,7 @@ RULE_NAMES = {
     "grid": "grid",
     "diffusion.width": "Act_a",
     "diffusion.space": "Act_b",
+    "diffusion.enclosed_area": "Act_e",
     "poly.width": "Gat_a",
     "poly.space": "Gat_b",
     "poly.endcap": "Gat_c",
@@ -67,6 +68,8 @@ RULE_NAMES = {
     "contact.poly_enclosure": "Cnt_d",
     "poly_contact.diffusion_space": "Cnt_e",
     "pimplant.width": "pSD_a",
+    "pimplant.space": "pSD_b",
+    "pimplant.enclosed_area": "pSD_l",
     "pimplant.diffusion_enclosure": "pSD_c1",
     "pimplant.ndiffusion_space": "pSD_d",
     "pimplant.ngate_space": "pSD_j",
@@ -78,6 +81,8 @@ RULE_NAMES = {
     "metal1.space": "M1_b",
     "metal1.wide_space": "M1_e",
     "metal1.wide_width": "M1_e_w",
+    "metal1.wider_space": "M1_f",
+    "metal1.wider_width": "M1_f_w",
     "metal1.contact_endcap": "M1_c1",
     "via1.size": "V1_a",
     "via1.space": "V1_b",
@@ -204,6 +209,27 @@ class Technology(TechnologyBase):
         return gaps + [
             ("metal1", r["metal1.wide_space"] if wide else r["metal1.space"]),
             ("poly", r["poly.diffusion_space"]),
+        ]
+
+    def ptap_loop_rules(self, width):
+        """The rules across the hole of a p+ tap loop whose strap is `width` wide, one entry
+        for each layer drawn round the hole: its role, how far it reaches into the hole past
+        the tap's inner edge, its space rule and its least enclosed area rule, each rule as
+        (name, value) or None."""
+        r = self.rules
+
+        # The wide-metal spaces also ask for a parallel run, which we take as given
+        metal = ("M1.b", r["metal1.space"])
+        if width > um(r["metal1.wider_width"]):
+            metal = ("M1.f", r["metal1.wider_space"])
+        elif width > um(r["metal1.wide_width"]):
+            metal = ("M1.e", r["metal1.wide_space"])
+        return [
+            ("tap", 0, ("Act.b", r["diffusion.space"]), ("Act.e", r["diffusion.enclosed_area"])),
+            ("pimplant", um(r["pimplant.diffusion_enclosure"]), ("pSD.b", r["pimplant.space"]),
+             ("pSD.l", r["pimplant.enclosed_area"])),
+            ("contact", -um(r["contact.diffusion_enclosure"]), ("Cnt.b", r["contact.space"]), None),
+            ("metal1", 0, metal, None),
         ]
 
     # LAYOUT

@@ -89,6 +89,7 @@ KIT_RULES = {
     "npc.2": 0.27,
     "nsd.5a": 0.125,
     "psd.5a": 0.125,
+    "psdm.1": 0.38,
     "li.1": 0.17,
     "li.3": 0.17,
     "li.5": 0.08,
@@ -100,6 +101,7 @@ KIT_RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,
     "m1.6": 0.083,
+    "m1.7": 0.14,
     "LU.2": 15.0,
     "LU.3": 15.0,
     "via.1a": 0.15,
@@ -281,6 +283,23 @@ class Technology(TechnologyBase):
         if kind == "p":
             return gaps + [("nimplant", k["psd.5a"]), ("nwell", k["difftap.11"])]
         return gaps + [("pimplant", k["nsd.5a"])]
+
+    def ptap_loop_rules(self, width):
+        """The rules across the hole of a p+ tap loop whose strap is `width` wide, one entry
+        for each layer drawn round the hole: its role, how far it reaches into the hole past
+        the tap's inner edge, its space rule and its least enclosed area rule, each rule as
+        (name, value) or None."""
+        k = self.kit_rules
+        cut_reach = -um(k["licon.7"])
+        metal = ("m1.3b", k["m1.3b"]) if width > um(WIDE_METAL1) else ("m1.2", k["m1.2"])
+        return [
+            ("tap", 0, ("difftap.3", k["difftap.3"]), None),
+            ("pimplant", um(k["psd.5a"]), ("psdm.1", k["psdm.1"]), None),
+            ("contact", cut_reach, ("licon.2", k["licon.2"]), None),
+            ("local", 0, ("li.3", k["li.3"]), None),
+            ("local_contact", cut_reach, ("ct.2", k["ct.2"]), None),
+            ("metal1", 0, metal, ("m1.7", k["m1.7"])),
+        ]
 
     # LAYOUT
 

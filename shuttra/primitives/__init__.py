@@ -22,6 +22,13 @@ RING_DEVICES = {"ptap": "nmos"}
 # tap, since the kits measure from different edges of the tap
 LATCHUP_MARGIN = 1.0
 
+# What sets the least finger of each cell with metal2 straps over its diffusion
+STRAPS = {
+    "diffpair": "the three metal2 straps DA, S and DB over the diffusion",
+    "nmos_device": "the two metal2 straps D and S over the diffusion",
+    "pmos_device": "the two metal2 straps D and S over the diffusion",
+}
+
 
 def validate(reader, cell, params, tech):
     key = f"primitives.{cell}"
@@ -33,8 +40,9 @@ def validate(reader, cell, params, tech):
         if sizes is None:
             reader.text(params["device"], f"{key}.device", tech.devices)
         reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
-        least = max(sizes["min_width"], diffpair.least_finger_width(tech))
-        width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid, tech.finger_width_problem)
+        least, reason = least_finger(sizes, diffpair.least_finger_width(tech), STRAPS[cell])
+        width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid,
+                              tech.finger_width_problem, reason)
         ring = reader.text(params["ring"], f"{key}.ring", RINGS)
         if RING_DEVICES[ring] != params["device"]:
             reader.fail(f"{key}.ring", f"a {ring} ring holds {RING_DEVICES[ring]} devices, not {params['device']}")
@@ -49,18 +57,30 @@ def validate(reader, cell, params, tech):
     elif cell in device.CELLS:
         kind = device.CELLS[cell][0]
         sizes = tech.devices[kind]
-        least = max(sizes["min_width"], device.least_finger_width(tech))
+        least, reason = least_finger(sizes, device.least_finger_width(tech), STRAPS[cell])
         reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
-        width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid, tech.finger_width_problem)
+        width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid,
+                              tech.finger_width_problem, reason)
 
         # One tap strip below the row, so the far end of each finger must lie within reach
         greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
         reader.integer(params["fingers"], f"{key}.fingers", 1)
     elif cell == "ptap_ring":
         least = (um(r["contact.size"]) + 2 * um(r["contact.diffusion_enclosure"])) / 1000
-        reader.length(params["tap_width"], f"{key}.tap_width", least, grid)
-        reader.length(params["inner_width"], f"{key}.inner_width", r["diffusion.width"], grid)
-        reader.length(params["inner_height"], f"{key}.inner_height", r["diffusion.width"], grid)
+        tap = um(reader.length(params["tap_width"], f"{key}.tap_width", least, grid))
+        opening, reason = rings.least_opening(tech, tap)
+        sides = [um(reader.length(params[side], f"{key}.{side}", opening / 1000, grid, reason=reason))
+                 for side in ("inner_width", "inner_height")]
+        problem = rings.opening_problem(tech, tap, *sides)
+        if problem:
+            reader.fail(key, problem)
+
+
+def least_finger(sizes, straps, reason):
+    """The least finger width of a cell and what sets it, the device's own least or its straps."""
+    if straps >= sizes["min_width"]:
+        return straps, reason
+    return sizes["min_width"], f"the least width of {sizes['model']}"
 
 
 def latchup_reach(tech, kind):

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from shuttra.kit.geometry import box, snap, um
+from shuttra.kit.geometry import box, snap, snap_up, um
 
 
 def clearance(tech, cell, width, kind="p"):
@@ -46,6 +46,39 @@ def draw(tech, cell, inner, width, kind="p"):
         "left": box(outer.left, outer.bottom, inner.left, outer.top),
         "right": box(inner.right, outer.bottom, outer.right, outer.top),
     }
+
+
+def least_opening(tech, width):
+    """The least side of the hole of a p+ tap loop whose strap is `width` wide, and the rule
+    that sets it. Each layer round the hole reaches into it by its own amount and must keep
+    its space across what is left."""
+    found = []
+    for role, reach, (rule, space), _ in tech.ptap_loop_rules(width):
+        layer = tech.roles[role]
+        reason = f"the kit's {rule} space of {space:g} um across the {layer} hole"
+        if reach > 0:
+            reason += f", where the {layer} reaches {reach / 1000:g} um past the tap on each side"
+        elif reach < 0:
+            reason += f", where the {layer} keeps {-reach / 1000:g} um inside the tap"
+        found.append((snap_up(um(space) + 2 * reach), reason))
+    return max(found, key=lambda item: item[0])
+
+
+def opening_problem(tech, width, inner_width, inner_height):
+    """Which layers a hole of these sides leaves under the kit's least enclosed area, or None."""
+    small = []
+    for role, reach, _, area in tech.ptap_loop_rules(width):
+        if area is None:
+            continue
+        rule, least = area
+        hole = (inner_width - 2 * reach) * (inner_height - 2 * reach)
+        if hole < round(least * 1e6):
+            small.append(f"the {tech.roles[role]} hole {hole / 1e6:g} um2, under the kit's least "
+                         f"enclosed area {rule} of {least:g} um2")
+    if not small:
+        return None
+    return (f"inner_width {inner_width / 1000:g} um by inner_height {inner_height / 1000:g} um leaves "
+            + " and ".join(small))
 
 
 def build_ptap_ring(kit, params, layout, cell):

@@ -8,11 +8,11 @@
 - name: empty
   text: ""
   names: top level
-  says: mapping
+  says: must be a mapping
 
 - name: list_at_top
   names: top level
-  says: mapping
+  says: must be a mapping
   sg13g2: {text: "- kit: sg13g2\n"}
   sky130: {text: "- kit: sky130\n"}
 
@@ -26,7 +26,7 @@
     old: "    fingers: 4\n"
     new: "    fingers: 4\n    fingers: 8\n"
   names: primitives.diffpair.fingers
-  says: duplicate
+  says: duplicate key
 
 # Two unknown top-level keys, one read as a number and one as text, which do not sort together
 - name: unknown_keys_of_two_types
@@ -34,4 +34,4 @@
     old: "primitives:\n"
     new: "1: one\nspare: two\nprimitives:\n"
   names: "1"
-  says: unknown
+  says: unknown key
