@@ -1,10 +1,9 @@
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
-from shuttra.kit import ROOT
+from shuttra.kit import ROOT, lock
 from shuttra.views.spice import helpers, templates
 
 # Largest transient step, which holds the delay to about 1 ps
@@ -59,8 +58,7 @@ STARTUP = {
 
 def corners(kit, root=ROOT):
     """The corners of the kit's locked limits, by name."""
-    limits = tomllib.loads((Path(root) / "signoff" / f"comparator-{kit.name}.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
+    return lock.read(lock.default_path(kit.name, root)).corners
 
 
 def models(kit, corner):

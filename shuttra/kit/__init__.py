@@ -146,7 +146,7 @@ def read_specification(reader, spec):
     return spec
 
 
-def load(kit, root=ROOT):
+def load(kit, root=ROOT, lock=None):
     """Reads kits/KIT.yaml (or a YAML path) and refuses any bad input before drawing."""
     source = Path(kit) if str(kit).endswith(".yaml") else Path(root) / "kits" / f"{kit}.yaml"
     if not source.is_file():
@@ -187,4 +187,8 @@ def load(kit, root=ROOT):
     from shuttra.cells import comparator
 
     sizes = comparator.validate(reader, data["comparator"], tech)
+
+    from shuttra.kit.lock import compare, default_path, read
+
+    compare(reader, signoff_kit, specification, read(lock or default_path(name, root)))
     return Kit(name, signoff_kit, path, source, specification, data["primitives"], sizes, tech)

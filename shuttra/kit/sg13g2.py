@@ -1,5 +1,7 @@
+import importlib.util
 import json
 import math
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -227,6 +229,21 @@ class Technology(TechnologyBase):
                     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
                 finally:
                     tempfile.tempdir = shared
+
+                    # The preprocessed modules leave their bytecode under the prefix in a copy of
+                    # the private folder's path, new on every run and never read again, so we
+                    # remove it and the folders it leaves empty. Bytecode stays on for the import
+                    # itself, since the kit's own modules read their cache on every run.
+                    prefix = Path(sys.pycache_prefix)
+                    copy = Path(importlib.util.cache_from_source(str(Path(private) / "module.py"))).parent
+                    shutil.rmtree(copy, ignore_errors=True)
+                    for folder in copy.parents:
+                        if folder == prefix or not folder.is_relative_to(prefix):
+                            break
+                        try:
+                            folder.rmdir()
+                        except OSError:
+                            break
             self._library = db.Library.library_by_name("SG13_dev")
             if self._library is None:
                 raise RuntimeError(f"{self.folders[0]}: library SG13_dev did not load")

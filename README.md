@@ -12,6 +12,9 @@ schematic on both kits, measured by signoff at every corner with its op, offset,
 delay and decide benches. Everything else of the plan stands in signoff/pending with
 its reason.
 
+So today each kit's signoff run ends in `SIGNOFF OPEN` with every open item on
+signoff/pending, and that is the expected result.
+
 ## Running
 
 On a fresh clone:
@@ -30,16 +33,19 @@ make test   # the tests: pytest, then make check on every kit
 | `make figures KIT=sky130` | the hand and simulated figures of the comparator sizing note, at every corner |
 | `make study-headroom` | Vgs of one input pair side at ss_cold and tt (benches/studies/headroom.sp) |
 | `make study-headroom-sweep` | tail voltage left against pair width, current and common mode at ss_cold (benches/studies/headroom_sweep.sp) |
+| `make help` | one line on each target |
+| `make clean` | removes build/ and keeps .venv |
 
 ## Tools
 
-The project needs these tools on PATH and the kits under `$PDK_ROOT`.
+The project needs these tools on PATH and the kits under `$PDK_ROOT`. Every make
+target that reads a kit stops at once when PDK_ROOT is not set.
 
 - `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means every failing item is on signoff/pending.
 - Magic, netgen, KLayout and ngspice, which signoff calls.
-- Python 3.11 or newer with venv. `make` installs klayout, PyYAML, Jinja2, psutil,
-  networkx and pytest from PyPI into .venv.
+- Python 3.11 or newer with venv. `make` installs klayout, PyYAML, Jinja2, networkx
+  and pytest from PyPI into .venv.
 
 signoff runs LVS with Magic and netgen on both kits. The plan also names KLayout
 LVS for SG13G2, but we write no second runner for a check that signoff makes, so
