@@ -1,4 +1,4 @@
-.subckt diffpair DA DB GA GB S B
+.subckt {{ name }} DA DB GA GB S B
 XA DA GA S B {{ models[device] }} w={{ (finger_width * fingers) | um }} l={{ length | um }} {{ fingers_parameter }}={{ fingers }}
 XB DB GB S B {{ models[device] }} w={{ (finger_width * fingers) | um }} l={{ length | um }} {{ fingers_parameter }}={{ fingers }}
 {% for side in ["L", "R"] %}

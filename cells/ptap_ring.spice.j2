@@ -1,2 +1,2 @@
-.subckt ptap_ring VSS
+.subckt {{ name }} VSS
 .ends

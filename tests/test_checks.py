@@ -4,6 +4,7 @@ import sys
 import pytest
 
 from cases import layouts
+from shuttra import primitives
 from shuttra.checks import centroid, layout, ring
 from shuttra.kit import KITS, ROOT, load
 from shuttra.kit.geometry import um
@@ -146,21 +147,25 @@ def layout_lines(out):
     return [line for line in out.splitlines() if line.split()[1:2] != ["topology"]]
 
 
+def names(kit):
+    return {cell: primitives.built_name(kit, cell) for cell in kit.primitives}
+
+
 @pytest.fixture
 def build(kit, tmp_path):
     """A build folder holding the kit's clean cells in KIT/gds, and every kit's schematics in
     KIT/spice and again in KIT/extracted, so that the topology check passes and the layout
-    checks alone decide."""
+    checks alone decide. Each file is named by its cell's built name."""
     gds = tmp_path / kit.name / "gds"
     gds.mkdir(parents=True)
-    for cell in kit.primitives:
-        layouts.clean(kit, gds / f"{cell}.gds", cell)
+    for cell, name in names(kit).items():
+        layouts.clean(kit, gds / f"{name}.gds", cell)
     for other in map(load, KITS):
         for folder in ("spice", "extracted"):
             views = tmp_path / other.name / folder
             views.mkdir(parents=True)
-            for cell in [*other.primitives, "comparator"]:
-                (views / f"{cell}.spice").write_text(spice.render(other, cell))
+            for cell, name in [*names(other).items(), ("comparator", "comparator")]:
+                (views / f"{name}.spice").write_text(spice.render(other, cell))
     return tmp_path
 
 
@@ -168,34 +173,38 @@ def test_command_passes_the_clean_cells(kit, build):
     code, out = command("--kit", kit.name, "--build", build)
     assert code == 0, out
     found = [line.split()[:3] for line in layout_lines(out)]
-    assert found == [["PASS", "ring", "diffpair"], ["PASS", "centroid", "diffpair"],
-                     ["PASS", "ring", "ptap_ring"]], out
+    built = names(kit)
+    assert found == [["PASS", "ring", built["diffpair"]], ["PASS", "centroid", built["diffpair"]],
+                     ["PASS", "ring", built["ptap_ring"]]], out
 
 
 def test_command_fails_a_missing_gds(kit, build):
-    (build / kit.name / "gds" / "diffpair.gds").unlink()
+    built = names(kit)
+    (build / kit.name / "gds" / f"{built['diffpair']}.gds").unlink()
     code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
-    assert "FAIL ring diffpair" in out and "FAIL centroid diffpair" in out, out
+    assert f"FAIL ring {built['diffpair']}" in out and f"FAIL centroid {built['diffpair']}" in out, out
     assert "no such GDS file" in out
-    assert "PASS ring ptap_ring" in out
+    assert f"PASS ring {built['ptap_ring']}" in out
 
 
 @pytest.mark.parametrize("garble", ["noise", "truncated", "empty"])
 def test_command_fails_a_garbled_gds(kit, build, garble):
-    path = build / kit.name / "gds" / "diffpair.gds"
+    name = names(kit)["diffpair"]
+    path = build / kit.name / "gds" / f"{name}.gds"
     data = {"noise": b"GDS? no\x00\x01" * 40, "truncated": path.read_bytes()[:1000], "empty": b""}[garble]
     path.write_bytes(data)
     code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
-    assert "FAIL ring diffpair" in out and "not a readable GDS" in out, out
+    assert f"FAIL ring {name}" in out and "not a readable GDS" in out, out
 
 
 # A device cell has no ring and no matched pair, so only a GDS that does not read makes a line
 @pytest.mark.parametrize("cell", ["nmos_device", "pmos_device"])
 @pytest.mark.parametrize("garble, says", [("missing", "no such GDS file"), ("noise", "not a readable GDS")])
 def test_command_fails_a_device_cell_not_read(kit, build, cell, garble, says):
-    path = build / kit.name / "gds" / f"{cell}.gds"
+    name = names(kit)[cell]
+    path = build / kit.name / "gds" / f"{name}.gds"
     if garble == "missing":
         path.unlink()
     else:
@@ -203,17 +212,18 @@ def test_command_fails_a_device_cell_not_read(kit, build, cell, garble, says):
     code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
     failed = [line for line in layout_lines(out) if line.startswith("FAIL")]
-    assert len(failed) == 1 and failed[0].startswith(f"FAIL read {cell} gds: cannot read"), out
+    assert len(failed) == 1 and failed[0].startswith(f"FAIL read {name} gds: cannot read"), out
     assert says in failed[0], out
 
 
 def test_command_fails_a_gds_without_its_top_cell(kit, build):
+    name = names(kit)["ptap_ring"]
     layout = kit.tech.new_layout()
     layout.create_cell("other")
-    layout.write(str(build / kit.name / "gds" / "ptap_ring.gds"))
+    layout.write(str(build / kit.name / "gds" / f"{name}.gds"))
     code, out = command("--kit", kit.name, "--build", build)
     assert code != 0
-    assert "FAIL ring ptap_ring" in out and "no cell named ptap_ring" in out, out
+    assert f"FAIL ring {name}" in out and f"no cell named {name}" in out, out
 
 
 def test_command_fails_a_missing_folder(kit, tmp_path):

@@ -2,7 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from shuttra import primitives
 from shuttra.checks import topology
+from shuttra.kit import KITS, load
+from shuttra.views import spice
 
 CASES = Path(__file__).parent / "cases" / "topology"
 
@@ -13,8 +16,10 @@ SKY130 = {"sky130_fd_pr__nfet_01v8": "nmos", "sky130_fd_pr__pfet_01v8": "pmos",
 
 
 def judge(first, second, cell="diffpair", view="schematic"):
-    """The result on two case files, the first read as sg13g2, the second as sky130."""
-    return topology.judge(cell, view, ("sg13g2", CASES / first, SG13G2), ("sky130", CASES / second, SKY130))
+    """The result on two case files, the first read as sg13g2, the second as sky130, each
+    holding `cell` by that name."""
+    return topology.judge(view, ("sg13g2", cell, CASES / first, SG13G2),
+                          ("sky130", cell, CASES / second, SKY130))
 
 
 def passes(result, *words):
@@ -45,9 +50,9 @@ def test_extracted_netlists_with_parasitics_pass():
 
 
 def test_extracted_netlist_equals_its_schematic():
-    schematic = ("sg13g2", CASES / "diffpair.sg13g2.spice", SG13G2)
-    extracted = ("sg13g2", CASES / "extracted.sg13g2.spice", SG13G2)
-    passes(topology.judge("diffpair", "extracted", schematic, extracted))
+    schematic = ("sg13g2", "diffpair", CASES / "diffpair.sg13g2.spice", SG13G2)
+    extracted = ("sg13g2", "diffpair", CASES / "extracted.sg13g2.spice", SG13G2)
+    passes(topology.judge("extracted", schematic, extracted))
 
 
 def test_fingers_and_dummies_are_merged_and_dropped():
@@ -132,3 +137,44 @@ def test_resistor_body_on_another_net_fails():
 
 def test_resistor_with_four_nodes_fails():
     fails(judge("preamp_four.sg13g2.spice", "preamp.sky130.spice", cell="preamp"), "a resistor has three")
+
+
+# BUILT NAMES
+# Each kit names its cells with its own tag, so each side is read by its own name
+
+@pytest.fixture(scope="module")
+def kits():
+    return [load(name) for name in KITS]
+
+
+@pytest.fixture
+def build(kits, tmp_path):
+    """Every kit's schematics in KIT/spice and again in KIT/extracted, each file and
+    .subckt named by its cell's built name."""
+    for kit in kits:
+        for folder in topology.VIEWS.values():
+            views = tmp_path / kit.name / folder
+            views.mkdir(parents=True)
+            for cell in [*kit.primitives, "comparator"]:
+                name = primitives.built_name(kit, cell) if cell in kit.primitives else cell
+                (views / f"{name}.spice").write_text(spice.render(kit, cell))
+    return tmp_path
+
+
+def test_each_kit_is_read_by_its_own_names(kits, build):
+    first, second = kits
+    results = topology.check(first, build, [second])
+    assert all(result.ok for result in results), [result.line() for result in results if not result.ok]
+    cells = [primitives.built_name(first, cell) for cell in first.primitives for _ in topology.VIEWS]
+    assert [result.cell for result in results] == cells + ["comparator"]
+
+
+def test_other_kit_schematic_under_this_kit_name_fails(kits, build):
+    first, second = kits
+    mine, theirs = (primitives.built_name(kit, "diffpair") for kit in kits)
+    path = build / second.name / "spice" / f"{theirs}.spice"
+    path.write_text(path.read_text().replace(theirs, mine))
+    failed = [result for result in topology.check(first, build, [second]) if not result.ok]
+    assert len(failed) == 1, [result.line() for result in failed]
+    fails(failed[0], f".subckt {mine} where only .subckt {theirs} belongs")
+    assert failed[0].cell == mine and failed[0].item == f"schematic {first.name}/{second.name}"

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from shuttra import primitives
 from shuttra.checks import Result, centroid, layout, ring, topology
 from shuttra.kit import KITS, KitError, load
 
@@ -9,15 +10,16 @@ CHECKS = [ring, centroid]
 
 
 def run(kit, gds):
-    """Results of every check on every cell of the kit, read from gds/CELL.gds."""
+    """Results of every check on every cell of the kit, read from gds/NAME.gds by its built name."""
     results = []
     for cell in kit.primitives:
+        name = primitives.built_name(kit, cell)
         try:
-            view = layout.read(kit.tech, Path(gds) / f"{cell}.gds", cell)
+            view = layout.read(kit.tech, Path(gds) / f"{name}.gds", name)
         except layout.InputError as error:
-            failed = [Result(False, check.NAME, cell, item, f"cannot read {error}")
+            failed = [Result(False, check.NAME, name, item, f"cannot read {error}")
                       for check in CHECKS for item in check.items(kit, cell)]
-            results += failed or [Result(False, "read", cell, "gds", f"cannot read {error}")]
+            results += failed or [Result(False, "read", name, "gds", f"cannot read {error}")]
             continue
         for check in CHECKS:
             results += check.check(kit, view)
@@ -29,7 +31,8 @@ def run(kit, gds):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shuttra.checks")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--gds", help="folder of CELL.gds files (default build/KIT/gds)")
+    parser.add_argument("--gds", help="folder of the cells' GDS files, each named by its built cell name "
+                                      "(default build/KIT/gds)")
     parser.add_argument("--build", default="build",
                         help="folder holding KIT/spice and KIT/extracted of every kit, for the topology check")
     args = parser.parse_args(argv)

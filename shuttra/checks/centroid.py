@@ -16,10 +16,11 @@ def pair_name(cell):
 
 
 def check(kit, view):
-    if view.name not in primitives.MATCHED:
+    cell = primitives.primitive_of(view.name)
+    if cell not in primitives.MATCHED:
         return []
-    ok, text = judge(kit, view, *primitives.MATCHED[view.name])
-    return [Result(ok, NAME, view.name, pair_name(view.name), text)]
+    ok, text = judge(kit, view, *primitives.MATCHED[cell])
+    return [Result(ok, NAME, view.name, pair_name(cell), text)]
 
 
 def judge(kit, view, net_a, net_b, dummy):

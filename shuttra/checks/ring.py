@@ -20,7 +20,7 @@ def items(kit, cell):
 
 def check(kit, view):
     results = []
-    for kind, net in primitives.rings_required(kit).get(view.name, []):
+    for kind, net in primitives.rings_required(kit).get(primitives.primitive_of(view.name), []):
         ok, text = judge(view, kind, net)
         results.append(Result(ok, NAME, view.name, f"{kind}/{net}", text))
     return results

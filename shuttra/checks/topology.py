@@ -6,6 +6,7 @@ from pathlib import Path
 
 import networkx as nx
 
+from shuttra import primitives
 from shuttra.checks import Result
 
 NAME = "topology"
@@ -228,13 +229,15 @@ def kinds(circuit):
 
 # RESULT
 
-def judge(cell, view, first, second):
-    """The topology result of cell on two kits, each given as (kit name, netlist path, models)."""
+def judge(view, first, second):
+    """The topology result of one cell on two kits, each given as (kit name, the cell's name
+    on that kit, netlist path, models). The result carries the first kit's cell name."""
+    cell = first[1]
     item = f"{view} {first[0]}/{second[0]}"
     circuits, problems = [], []
-    for kit, path, models in (first, second):
+    for kit, name, path, models in (first, second):
         try:
-            circuits.append(read(path, cell, models))
+            circuits.append(read(path, name, models))
         except NetlistError as error:
             problems.append(f"cannot read the {kit} netlist {error}")
     if problems:
@@ -245,7 +248,7 @@ def judge(cell, view, first, second):
         return Result(False, NAME, cell, item, reason)
     origins = [f"{kit} ({counted(circuit.instances, 'instance')}, "
                f"{counted(circuit.dummies, 'dummy', 'dummies')})"
-               for (kit, _, _), circuit in zip((first, second), circuits)]
+               for (kit, *_), circuit in zip((first, second), circuits)]
     circuit = circuits[0]
     return Result(True, NAME, cell, item,
                   f"{described(circuit)} and {counted(len(circuit.ports), 'port')} after merging fingers "
@@ -294,7 +297,13 @@ def check(kit, build, others):
         for cell in cells + SCHEMATIC_CELLS:
             views = {"schematic": VIEWS["schematic"]} if cell in SCHEMATIC_CELLS else VIEWS
             for view, folder in views.items():
-                first, second = ((each.name, Path(build) / each.name / folder / f"{cell}.spice", models(each))
-                                 for each in (kit, other))
-                results.append(judge(cell, view, first, second))
+                first, second = (side(each, cell, Path(build) / each.name / folder) for each in (kit, other))
+                results.append(judge(view, first, second))
     return results
+
+
+def side(kit, cell, folder):
+    """(kit name, cell name, netlist path, models) of `cell` on `kit`. A primitive goes by its
+    built name. A schematic cell, or a primitive the kit lacks, goes by its bare name."""
+    name = primitives.built_name(kit, cell) if cell in kit.primitives else cell
+    return kit.name, name, folder / f"{name}.spice", models(kit)

@@ -1,3 +1,7 @@
+import hashlib
+import json
+import re
+
 from shuttra.kit.geometry import um
 from shuttra.primitives import device, diffpair, patterns, rings
 
@@ -80,7 +84,59 @@ def build(kit, cell):
     top = layout.create_cell(cell)
     BUILDERS[cell](kit, kit.primitives[cell], layout, top)
     kit.tech.finish(top)
+
+    # The top cell takes its built name only once drawn, since the device cells' builder
+    # reads its primitive from the cell's name
+    top.name = built_name(kit, cell)
     return layout, top
+
+
+# BUILT NAMES
+# Sizes each builder reads from another primitive's entry
+BORROWED = {
+    "diffpair": {"ptap_ring": ["tap_width"]},
+    "nmos_device": {"ptap_ring": ["tap_width"]},
+    "pmos_device": {"ptap_ring": ["tap_width"]},
+}
+
+TAG_DIGITS = 6
+BUILT_NAME = re.compile(rf"(?P<cell>[a-z_]+)_[a-z0-9]+_[0-9a-f]{{{TAG_DIGITS}}}")
+
+
+def drawn_sizes(kit, cell):
+    """The sizes `cell` is drawn from, its own entry and each size its builder borrows, by primitive."""
+    sizes = {cell: kit.primitives[cell]}
+    for other, keys in BORROWED.get(cell, {}).items():
+        sizes[other] = {key: kit.primitives[other][key] for key in keys}
+    return sizes
+
+
+def built_name(kit, cell):
+    """The top cell name of `cell` built on `kit`, CELL_KIT_TAG, as in diffpair_sg13g2_fe4ca3.
+
+    TAG is the start of the SHA-1 of the drawn sizes as canonical JSON, so two sizes of
+    one primitive can sit in one layout.
+    """
+    text = json.dumps(canonical(drawn_sizes(kit, cell)), sort_keys=True, separators=(",", ":"))
+    tag = hashlib.sha1(text.encode()).hexdigest()[:TAG_DIGITS]
+    return f"{cell}_{kit.name}_{tag}"
+
+
+def canonical(value):
+    """Every number as a float, so that 4 and 4.0 in a kit file give one tag."""
+    if isinstance(value, dict):
+        return {key: canonical(item) for key, item in value.items()}
+    if isinstance(value, (int, float)):
+        return float(value)
+    return value
+
+
+def primitive_of(name):
+    """The primitive a cell of this name draws, or None. A built name gives its CELL, and a
+    bare primitive name, as in hand-drawn test layouts, gives itself."""
+    match = BUILT_NAME.fullmatch(name)
+    cell = match["cell"] if match else name
+    return cell if cell in PARAMETERS else None
 
 
 # RINGS AND MATCHED DEVICES

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import jinja2
 
+from shuttra import primitives
 from shuttra.kit import ROOT
 
 
@@ -48,6 +49,9 @@ def render(kit, cell, root=ROOT):
     environment.filters["um"] = lambda value: size(kit, value)
     template = environment.get_template(f"{cell}.spice.j2")
     models = {kind: device["model"] for kind, device in kit.tech.devices.items()}
-    sizes = kit.comparator if cell == "comparator" else kit.primitives[cell]
-    return template.render(kit=kit.name, models=models, fingers_parameter=kit.tech.fingers_parameter,
-                           **helpers(kit), **sizes)
+    if cell == "comparator":
+        name, sizes = cell, kit.comparator
+    else:
+        name, sizes = primitives.built_name(kit, cell), kit.primitives[cell]
+    return template.render(name=name, kit=kit.name, models=models,
+                           fingers_parameter=kit.tech.fingers_parameter, **helpers(kit), **sizes)

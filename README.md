@@ -23,7 +23,7 @@ make test   # the tests: pytest, then make check on every kit
 
 | Command | Result |
 |---|---|
-| `make views KIT=sky130` | build/sky130/gds/CELL.gds and build/sky130/spice/CELL.spice for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches |
+| `make views KIT=sky130` | build/sky130/gds/NAME.gds and build/sky130/spice/NAME.spice for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches. NAME joins the cell, the kit and a tag of the cell's sizes, as in diffpair_sky130_c41d86. A failed build leaves no views in build/sky130 |
 | `make extract KIT=sky130` | the netlists that `signoff extract` writes from the built layouts, moved to build/sky130/extracted |
 | `make check KIT=sky130` | builds and extracts every kit, then the ring, centroid and topology checks |
 | `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml` |
