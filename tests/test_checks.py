@@ -1,8 +1,11 @@
+import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
+import shuttra.checks.__main__ as checks
 from cases import layouts
 from shuttra.checks import centroid, layout, ring
 from shuttra.kit import KITS, ROOT, load
@@ -17,17 +20,28 @@ def kit(request):
     return load(request.param)
 
 
-def verdict(kit, path, check, cell="diffpair"):
-    """The one result of `check` on the cell of the GDS at `path`."""
-    results = check.check(kit, layout.read(kit.tech, path, cell))
+def verdict(kit, path, check):
+    """The one result of `check` on the top cell of the GDS at `path`."""
+    found = db.Layout()
+    found.read(str(path))
+    results = check.check(kit, layout.read(kit.tech, path, found.top_cell().name))
     assert len(results) == 1
     return results[0]
+
+
+def passes(result):
+    assert result.ok, result.line()
 
 
 def fails(result, *words):
     assert not result.ok, result.line()
     for word in words:
         assert word in result.text, result.line()
+
+
+def apart(dx, dy):
+    """How a centroid check message gives two centroids (dx, dy) database units apart."""
+    return f"({dx / 1000:+.5f}, {dy / 1000:+.5f}) um apart"
 
 
 def test_grid_is_one_step(kit):
@@ -38,13 +52,46 @@ def test_grid_is_one_step(kit):
 
 @pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
 def test_built_cell_passes_the_ring_check(kit, tmp_path, cell):
-    result = verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring, cell)
-    assert result.ok, result.line()
+    passes(verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring))
 
 
 def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
     result = verdict(kit, layouts.clean(kit, tmp_path / "diffpair.gds"), centroid)
-    assert result.ok, result.line()
+    passes(result)
+    assert apart(0, 0) in result.text
+
+
+# HIERARCHY
+
+PLACEMENTS = {
+    "one level moved": [db.Trans(1200, -3400)],
+    "two levels rotated and mirrored": [db.Trans(db.Trans.R90, 700, 1500),
+                                        db.Trans(db.Trans.M45, -2500, 300)],
+}
+
+
+@pytest.mark.parametrize("placements", PLACEMENTS.values(), ids=PLACEMENTS.keys())
+@pytest.mark.parametrize("check", [ring, centroid], ids=["ring", "centroid"])
+def test_nested_diffpair_passes(kit, tmp_path, placements, check):
+    passes(verdict(kit, layouts.nested(kit, tmp_path / "diffpair.gds", placements), check))
+
+
+@pytest.mark.parametrize("broken, other", [(ring, centroid), (centroid, ring)], ids=["ring", "centroid"])
+def test_check_that_raises_fails_each_of_its_items(kit, tmp_path, monkeypatch, broken, other):
+    def judge(*_args):
+        raise ValueError("probe")
+
+    monkeypatch.setattr(broken, "judge", judge)
+    for cell in kit.primitives:
+        layouts.clean(kit, tmp_path / f"{cell}.gds", cell)
+    results = checks.run(kit, tmp_path)
+    raised = [result for result in results if result.check == broken.NAME]
+    owned = [item for cell in kit.primitives for item in broken.items(kit, cell)]
+    assert raised and [result.item for result in raised] == owned
+    for result in raised:
+        fails(result, "ValueError: probe")
+    others = [result for result in results if result.check == other.NAME]
+    assert others and all(result.ok for result in others), others
 
 
 # RING
@@ -52,7 +99,18 @@ def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
 @pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
 def test_ring_gap_of_one_grid_step_is_open(kit, tmp_path, cell):
     path = layouts.ring_gap(kit, tmp_path / f"{cell}.gds", cell)
-    fails(verdict(kit, path, ring, cell), "ring open", "broken at")
+    fails(verdict(kit, path, ring), "ring open", "broken at")
+
+
+def test_ring_gap_is_named_where_it_is(kit, tmp_path):
+    result = verdict(kit, layouts.ring_gap(kit, tmp_path / "diffpair.gds"), ring)
+    found = re.search(r"broken at \(([-\d.]+), ([-\d.]+)\)\.\.\(([-\d.]+), ([-\d.]+)\) um", result.text)
+    assert found, result.line()
+    left, bottom, right, top = map(float, found.groups())
+    slot = layouts.ring_gap_slot(kit)
+    step = kit.tech.grid
+    assert abs(left - slot.left) <= step and abs(right - slot.right) <= step, result.line()
+    assert slot.bottom - step <= bottom < top <= slot.top + step, result.line()
 
 
 def test_gap_in_the_tap_alone_is_open(kit, tmp_path):
@@ -65,10 +123,40 @@ def test_gap_in_the_ring_metal_alone_fails(kit, tmp_path):
     fails(verdict(kit, path, ring), "ring metal open")
 
 
+def test_ring_halves_touching_at_corners_are_open(kit, tmp_path):
+    path = layouts.ring_halves(kit, tmp_path / "diffpair.gds", touching=True)
+    fails(verdict(kit, path, ring), "ring open", "touch only at corner points")
+
+
+def test_ring_metal_halves_touching_at_corners_are_open(kit, tmp_path):
+    path = layouts.ring_halves(kit, tmp_path / "diffpair.gds", touching=True, roles=["metal1"])
+    fails(verdict(kit, path, ring), "ring metal open")
+
+
+def test_ring_halves_overlapping_pass(kit, tmp_path):
+    passes(verdict(kit, layouts.ring_halves(kit, tmp_path / "diffpair.gds", touching=False), ring))
+
+
+def test_ring_without_contacts_is_not_contacted(kit, tmp_path):
+    path = layouts.ring_contacts_removed(kit, tmp_path / "diffpair.gds", layouts.CUTS)
+    fails(verdict(kit, path, ring), "ring not contacted")
+
+
+def test_ring_without_one_layer_of_cuts_is_not_contacted(kit, tmp_path):
+    for cut in [role for role in layouts.CUTS if role in kit.tech.roles]:
+        path = layouts.ring_contacts_removed(kit, tmp_path / f"{cut}.gds", [cut])
+        fails(verdict(kit, path, ring), f"ring not contacted: no {cut} ")
+
+
+def test_metal_loop_within_the_tap_width_is_open(kit, tmp_path):
+    path = layouts.ring_metal_spot_loop(kit, tmp_path / "diffpair.gds")
+    fails(verdict(kit, path, ring), "ring metal open")
+
+
 @pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
 def test_deleted_ring_is_missing(kit, tmp_path, cell):
     path = layouts.ring_deleted(kit, tmp_path / f"{cell}.gds", cell)
-    fails(verdict(kit, path, ring, cell), "ring missing")
+    fails(verdict(kit, path, ring), "ring missing")
 
 
 def test_deleted_ring_is_missing_while_another_tap_ties_the_substrate(kit, tmp_path):
@@ -83,28 +171,46 @@ def test_ring_metal_away_from_its_label_fails(kit, tmp_path):
 
 # CENTROID
 
-@pytest.mark.parametrize("dx, dy, apart", [
-    (-STEP, 0, "(-0.0050, +0.0000) um apart"),  # A off to the left
-    (STEP, 0, "(+0.0050, +0.0000) um apart"),  # A off to the right
-    (0, STEP, "(+0.0000, +0.0050) um apart"),  # A off upwards
-    (0, -STEP, "(+0.0000, -0.0050) um apart"),  # A off downwards
-])
-def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy, apart):
+@pytest.mark.parametrize("dx, dy", [(-STEP, 0), (STEP, 0), (0, STEP), (0, -STEP)])
+def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy):
     path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", dx, dy)
-    fails(verdict(kit, path, centroid), apart)
+    fails(verdict(kit, path, centroid), apart(dx, dy))
 
 
-@pytest.mark.parametrize("dx, dy", [(STEP - 1, 0), (0, STEP - 1), (-(STEP - 1), -(STEP - 1))])
-def test_centroids_under_one_grid_step_apart_pass(kit, tmp_path, dx, dy):
-    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GB", dx, dy)
-    result = verdict(kit, path, centroid)
-    assert result.ok, result.line()
+# One finger of the four on a net moves that net's centroid a quarter as far
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP), (STEP, STEP)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_one_finger_moved_one_grid_step_fails(kit, tmp_path, net, sign, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1)
+    fails(verdict(kit, path, centroid), apart(sign * dx / 4, sign * dy / 4), "more than half a database unit")
 
 
-def test_one_finger_moved_one_grid_step_stays_within_the_grid(kit, tmp_path):
-    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", STEP, count=1)
-    result = verdict(kit, path, centroid)
-    assert result.ok, result.line()
+# Moving one finger of the four by two database units puts the centroids exactly half a unit
+# apart. Three units put them a quarter unit past it, the least step past half that moving one
+# finger by whole units can make.
+@pytest.mark.parametrize("dx, dy", [(2, 0), (-2, 0), (0, 2), (0, -2)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_centroids_half_a_unit_apart_pass(kit, tmp_path, net, sign, dx, dy):
+    result = verdict(kit, layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1), centroid)
+    passes(result)
+    assert apart(sign * dx / 4, sign * dy / 4) in result.text
+
+
+@pytest.mark.parametrize("dx, dy", [(3, 0), (0, -3)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_centroids_just_past_half_a_unit_apart_fail(kit, tmp_path, net, sign, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1)
+    fails(verdict(kit, path, centroid), apart(sign * dx / 4, sign * dy / 4))
+
+
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_one_finger_one_grid_step_wider_fails(kit, tmp_path, net):
+    result = verdict(kit, layouts.finger_widened(kit, tmp_path / "diffpair.gds", net, STEP), centroid)
+    params = kit.primitives["diffpair"]
+    each = um(params["finger_width"]) * um(params["length"]) * params["fingers"]
+    areas = {"GA": each, "GB": each}
+    areas[net] += STEP * um(params["length"])
+    fails(result, f"gate areas of GA and GB differ, {areas['GA'] / 1e6:.6f} and {areas['GB'] / 1e6:.6f} um2")
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -116,9 +222,16 @@ def test_missing_dummy_fails(kit, tmp_path, end):
     assert f"{other} end" not in result.text
 
 
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_pair_without_the_gates_of_one_net_fails(kit, tmp_path, net):
+    result = verdict(kit, layouts.net_dropped(kit, tmp_path / "diffpair.gds", net), centroid)
+    fails(result, f"no gate on {net}")
+    assert "no gate on" not in result.text.replace(f"no gate on {net}", "")
+
+
 def test_two_rows_in_common_centroid_pass(kit, tmp_path):
     result = verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dBAd"]), centroid)
-    assert result.ok, result.line()
+    passes(result)
     assert "2 row(s)" in result.text
 
 
@@ -129,7 +242,31 @@ def test_missing_dummy_in_the_second_row_fails(kit, tmp_path):
 
 def test_rows_without_common_centroid_fail(kit, tmp_path):
     path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dABd"])
-    fails(verdict(kit, path, centroid), "(-0.5000, +0.0000) um apart")
+    fails(verdict(kit, path, centroid), apart(-500, 0))
+
+
+# Gates 1 to 4 of the row dABBAd: A, B, B, A
+@pytest.mark.parametrize("gate, second, joined", [(1, "GB", "GA, GB"), (1, "B", "B, GA"), (2, "B", "B, GB")])
+def test_gate_joined_to_two_nets_fails(kit, tmp_path, gate, second, joined):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], labels={(0, gate): second})
+    fails(verdict(kit, path, centroid), f"joins {joined}")
+
+
+# A hole of 50 by 200 nm, centred across the gate's length and 700 nm up its 1 um width
+HOLE = db.Box(40, 600, 90, 800)
+
+
+# The hole takes 0.01 um2 at (0.75, 0.7) um out of A's 0.26 um2 at (1.5, 0.5) um
+def test_gate_with_a_hole_counts_its_area_and_centroid_without_it(kit, tmp_path):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], holes={(0, 1): HOLE})
+    result = verdict(kit, path, centroid)
+    fails(result, "centroids of GA and GB at (1.53000, 0.49200) and (1.50000, 0.50000) um",
+          "gate areas of GA and GB differ, 0.250000 and 0.260000 um2")
+
+
+def test_gates_with_like_holes_pass(kit, tmp_path):
+    holes = {(0, gate): HOLE for gate in range(1, 5)}
+    passes(verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], holes=holes), centroid))
 
 
 # COMMAND LINE

@@ -20,7 +20,12 @@ def run(kit, gds):
             results += failed or [Result(False, "read", cell, "gds", f"cannot read {error}")]
             continue
         for check in CHECKS:
-            results += check.check(kit, view)
+            try:
+                results += check.check(kit, view)
+            except Exception as error:
+                text = f"the check raised {type(error).__name__}: {error}"
+                failed = [Result(False, check.NAME, cell, item, text) for item in check.items(kit, cell)]
+                results += failed or [Result(False, check.NAME, cell, "check", text)]
     if not results:
         results.append(Result(False, "checks", kit.name, "kit", "no ring or matched pair to check"))
     return results

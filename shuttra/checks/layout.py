@@ -9,7 +9,8 @@ class InputError(Exception):
 
 
 def read(tech, path, name):
-    """The cell `name` of the GDS at `path`; refuses a missing or garbled file or a missing cell."""
+    """The cell `name` of the GDS at `path`, flattened; refuses a missing or garbled file or a
+    missing cell."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such GDS file")
@@ -23,7 +24,17 @@ def read(tech, path, name):
     if top is None:
         found = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
         raise InputError(f"{path}: no cell named {name} (top cells: {found})")
+
+    # Flatten our copy of the file. The net builder keeps no circuit under the name of
+    # a top cell that only places other cells.
+    top.flatten(True)
     return View(tech, layout, top)
+
+
+def coherent(region):
+    """`region` merged, where pieces touching only at a corner point stay apart."""
+    region.min_coherence = True
+    return region.merged()
 
 
 class View:
@@ -39,13 +50,13 @@ class View:
     def region(self, role):
         if role not in self._regions:
             layer = self.tech.layer(self.layout, role)
-            self._regions[role] = db.Region(self.top.begin_shapes_rec(layer)).merged()
+            self._regions[role] = coherent(db.Region(self.top.begin_shapes_rec(layer)))
         return self._regions[role]
 
     @cached_property
     def gates(self):
         """Device gates: poly over diffusion outside the p implant (a tap's diffusion is under it)."""
-        return ((self.region("poly") & self.region("diffusion")) - self.region("pimplant")).merged()
+        return coherent((self.region("poly") & self.region("diffusion")) - self.region("pimplant"))
 
     @cached_property
     def nets(self):
@@ -58,6 +69,11 @@ class View:
         """A box in um, for messages."""
         b = box.to_dtype(self.layout.dbu)
         return f"({b.left:.3f}, {b.bottom:.3f})..({b.right:.3f}, {b.top:.3f}) um"
+
+    def point(self, point):
+        """A point in um, for messages."""
+        p = point.to_dtype(self.layout.dbu)
+        return f"({p.x:.3f}, {p.y:.3f})"
 
 
 class Nets:

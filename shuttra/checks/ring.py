@@ -2,6 +2,7 @@ import klayout.db as db
 
 from shuttra import primitives
 from shuttra.checks import Result
+from shuttra.checks.layout import coherent
 
 NAME = "ring"
 
@@ -30,7 +31,7 @@ def judge(view, kind, net):
     if kind not in TAPS:
         return False, f"ring missing: the check knows no {kind} tap"
     made_of, find = TAPS[kind]
-    tap = find(view).merged()
+    tap = coherent(find(view))
     gates = view.gates
     if tap.is_empty():
         return False, f"ring missing: no {kind} tap ({made_of}) in the cell"
@@ -61,29 +62,54 @@ def open_or_missing(view, kind, tap, gates):
     """Why no tap polygon closes around the gates: a broken loop, or no loop at all."""
     step = round(view.tech.grid / view.layout.dbu)
     for n in range(1, GAP_STEPS + 1):
-        grown = tap.sized(n * step)
+        grown = coherent(tap.sized(n * step))
         if any(around(p, gates) for p in grown.each()):
-            gap = grown.sized(-n * step) - tap
-            return f"ring open: the {kind} loop is broken at {view.where(gap.bbox())}"
+            gap = coherent(grown.sized(-n * step)) - tap
+            if not gap.is_empty():
+                return f"ring open: the {kind} loop is broken at {view.where(gap.bbox())}"
+            points = ", ".join(view.point(p) for p in meeting_points(tap))
+            return f"ring open: the pieces of the {kind} loop touch only at corner points {points} um"
     if gates.is_empty() or gates.bbox().inside(tap.bbox()):
         return f"ring open: the {kind} tap at {view.where(tap.bbox())} is no closed loop around the gates"
     return (f"ring missing: no {kind} loop around the {gates.count()} gates, only {tap.count()} "
             f"stray tap piece(s) at {view.where(tap.bbox())}")
 
 
+def meeting_points(region):
+    """Where two pieces of `region` touch at a point."""
+    pieces = [db.Region(p).sized(1) for p in region.each()]
+    points = []
+    for i, first in enumerate(pieces):
+        for second in pieces[i + 1:]:
+            points += [spot.bbox().center() for spot in (first & second).each()]
+    return points
+
+
+def cuts(tech):
+    """The cut roles from a tap up to metal1, lowest first."""
+    found, layer = [], "tap"
+    while layer != "metal1":
+        _lower, cut, layer = next(joint for joint in tech.connections if joint[0] == layer)
+        found.append(cut)
+    return found
+
+
 def strap(view, kind, net, loop):
-    """What is wrong with the metal1 over a closed tap loop (or None), and its contact count."""
+    """What is wrong with the metal1 over a closed tap loop (or None), and its count of
+    tap contacts."""
     inside = enclosed(loop)
-    over = view.region("metal1") & db.Region(loop)
+    over = coherent(view.region("metal1") & db.Region(loop))
     # A closed strap runs round the loop's hole, not round some spot within the loop's width
     straps = [p for p in over.each() if p.holes() and not (enclosed(p) & inside).is_empty()]
     if not straps:
         bare = db.Region(loop) - view.region("metal1")
         return f"ring metal open: the metal1 over the {kind} loop is no closed loop (bare tap at {view.where(bare.bbox())})", 0
     metal = db.Region(straps[0])
-    contacts = view.region("contact").inside(metal).count()
-    if not contacts:
-        return f"ring not contacted: no contact joins the {kind} loop to its metal1", 0
+    counts = {cut: view.region(cut).inside(metal).count() for cut in cuts(view.tech)}
+    for cut, count in counts.items():
+        if not count:
+            return f"ring not contacted: no {cut} within the metal1 over the {kind} loop", 0
+    contacts = counts["contact"]
     labels = view.nets.labels("metal1", metal)
     if net not in labels:
         carries = ", ".join(sorted(labels)) or "no label"

@@ -11,6 +11,27 @@ def clean(kit, path, cell="diffpair"):
     return path
 
 
+def top_name(kit, cell):
+    """The name the builder gives the top cell of `cell`."""
+    _layout, top = primitives.build(kit, cell)
+    return top.name
+
+
+def nested(kit, path, placements, cell="diffpair"):
+    """The built cell pushed down one cell level per placement, the first placement
+    outermost. Each level's content is drawn through the inverse of its placement, so the
+    flattened top cell is the built cell again."""
+    layout, top = primitives.build(kit, cell)
+    for depth, placement in reversed(list(enumerate(placements, 1))):
+        child = layout.create_cell(f"{top.name}_level{depth}")
+        child.move_shapes(top)
+        child.move_instances(top)
+        child.transform(placement.inverted())
+        top.insert(db.CellInstArray(child.cell_index(), placement))
+    layout.write(str(path))
+    return path
+
+
 # EDITS OF THE BUILT DIFFPAIR
 
 class Drawn:
@@ -38,6 +59,11 @@ class Drawn:
         loop = next(iter(implant.each()))
         hole = db.Polygon(list(loop.each_point_hole(0))).bbox()
         return implant, loop.bbox(), hole
+
+    def tap_loop(self):
+        """The ring's tap loop, its outer box and the box of its hole."""
+        loop = next(iter((self.region("tap") & self.region("pimplant")).merged().each()))
+        return db.Region(loop), loop.bbox(), db.Polygon(list(loop.each_point_hole(0))).bbox()
 
     def gates(self):
         """{net: [gate boxes]} in the order the generator drew them, left to right."""
@@ -72,13 +98,67 @@ def cut(cell, region, roles):
             cell.replace(role, cell.region(role) - region)
 
 
-def ring_gap(kit, path, name="diffpair", roles=RING):
-    """The ring cut across its top side by a slot one grid step wide, on those of `roles` the kit has."""
-    cell = Drawn(kit, name)
+def slot(cell):
+    """A slot one grid step wide across the ring's top side, at its middle."""
     _implant, outer, hole = cell.ring_band()
     x = (outer.left + outer.right) // 2 // cell.step * cell.step
-    slot = db.Region(box(x, hole.top, x + cell.step, outer.top))
-    cut(cell, slot, roles)
+    return box(x, hole.top, x + cell.step, outer.top)
+
+
+def ring_gap(kit, path, name="diffpair", roles=RING):
+    """The ring cut across its top side by the slot, on those of `roles` the kit has."""
+    cell = Drawn(kit, name)
+    cut(cell, db.Region(slot(cell)), roles)
+    return cell.write(path)
+
+
+def ring_gap_slot(kit, name="diffpair"):
+    """The slot that ring_gap cuts, in um."""
+    cell = Drawn(kit, name)
+    return slot(cell).to_dtype(cell.layout.dbu)
+
+
+def ring_halves(kit, path, touching, roles=("tap", "local", "metal1")):
+    """The ring's loop on those of `roles` the kit has, drawn as two L-shaped halves. They
+    overlap in two corners of the loop, or with `touching` those corners are left out (with
+    the cuts in them) and the halves touch only at two corner points."""
+    cell = Drawn(kit)
+    loop, outer, hole = cell.tap_loop()
+    left = box(outer.left, outer.bottom, hole.left, outer.top)
+    bottom = box(outer.left, outer.bottom, outer.right, hole.bottom)
+    right = box(hole.right, outer.bottom, outer.right, outer.top)
+    top = box(outer.left, hole.top, outer.right, outer.top)
+    first, second = db.Region([left, bottom]), db.Region([right, top])
+    if touching:
+        corners = db.Region([bottom & right, left & top])
+        first -= corners
+        second -= corners
+        cut(cell, corners, CUTS)
+    halves = first.merged() + second.merged()
+    for role in roles:
+        if role in cell.tech.roles:
+            cell.replace(role, (cell.region(role) - loop) + halves)
+    return cell.write(path)
+
+
+def ring_contacts_removed(kit, path, roles):
+    """The ring without its cuts on those of `roles` the kit has."""
+    cell = Drawn(kit)
+    implant, _outer, _hole = cell.ring_band()
+    cut(cell, implant, roles)
+    return cell.write(path)
+
+
+def ring_metal_spot_loop(kit, path):
+    """The ring's metal1 taken off its loop, and a small closed metal1 loop drawn within the
+    width of the tap's bottom side instead."""
+    cell = Drawn(kit)
+    loop, outer, hole = cell.tap_loop()
+    cut(cell, loop, ["metal1"])
+    width = hole.bottom - outer.bottom
+    x = (outer.left + outer.right) // 2
+    spot = box(x, outer.bottom + width // 4, x + width // 2, outer.bottom + 3 * width // 4)
+    cell.shapes("metal1").insert(db.Region(spot) - db.Region(spot.enlarged(-width // 8, -width // 8)))
     return cell.write(path)
 
 
@@ -113,19 +193,34 @@ def ring_label_away(kit, path):
 
 
 def gates_moved(kit, path, net, dx=0, dy=0, count=None):
-    """The gate-area centroid of the first `count` gates on `net` (all by default) moved by
-    (dx, dy) database units: in x by moving the gates, in y by drawing their diffusion
-    2*dy taller at the top (dy > 0) or at the bottom (dy < 0)."""
+    """The first `count` gates on `net` (all by default) moved by (dx, dy) database units,
+    their areas kept: the poly over the diffusion moved in x, and the diffusion under it
+    moved in y."""
     cell = Drawn(kit)
     gates = cell.gates()[net][:count]
-    poly = cell.region("poly")
+    poly, diffusion = cell.region("poly"), cell.region("diffusion")
     for gate in gates:
-        poly = poly - db.Region(gate) + db.Region(gate.moved(dx, 0))
-        if dy > 0:
-            cell.shapes("diffusion").insert(box(gate.left, gate.top, gate.right, gate.top + 2 * dy))
-        elif dy < 0:
-            cell.shapes("diffusion").insert(box(gate.left, gate.bottom + 2 * dy, gate.right, gate.bottom))
+        band = box(gate.left, gate.bottom - abs(dy), gate.right, gate.top + abs(dy))
+        poly = poly - db.Region(band) + db.Region(band.moved(dx, 0))
+        column = gate.moved(dx, 0)
+        diffusion = diffusion - db.Region(column) + db.Region(column.moved(0, dy))
     cell.replace("poly", poly)
+    cell.replace("diffusion", diffusion)
+    return cell.write(path)
+
+
+def finger_widened(kit, path, net, extra):
+    """The first finger on `net` drawn `extra` database units wider, at its top."""
+    cell = Drawn(kit)
+    gate = cell.gates()[net][0]
+    cell.shapes("diffusion").insert(box(gate.left, gate.top, gate.right, gate.top + extra))
+    return cell.write(path)
+
+
+def net_dropped(kit, path, net):
+    """Every gate on `net` taken off its diffusion."""
+    cell = Drawn(kit)
+    cell.replace("poly", cell.region("poly") - db.Region(cell.gates()[net]))
     return cell.write(path)
 
 
@@ -147,22 +242,30 @@ ROW_PITCH = 2400
 NETS = {"A": "GA", "B": "GB", "d": "B"}
 
 
-def rows(kit, path, pattern, name="diffpair"):
+def rows(kit, path, pattern, labels=None, holes=None):
     """Rows of gates stacked upwards, one string a row and one letter a gate (A on GA,
     B on GB, d a dummy on B), each gate with its own contacted metal1 pad and label,
-    inside a ptap ring labelled B."""
+    inside a ptap ring labelled B. `labels` gives a gate, as (row, gate), a second label
+    on its pad; `holes` gives a gate a hole in its poly, as a box from the gate's lower
+    left corner. The top cell takes the built diffpair's name."""
     tech = kit.tech
+    labels, holes = labels or {}, holes or {}
     layout = tech.new_layout()
-    top = layout.create_cell(name)
+    top = layout.create_cell(top_name(kit, "diffpair"))
     diffusion, poly = tech.layer(layout, "diffusion"), tech.layer(layout, "poly")
     for r, row in enumerate(pattern):
         y = r * ROW_PITCH
         top.shapes(diffusion).insert(box(0, y, PITCH * len(row), y + HEIGHT))
         for i, letter in enumerate(row):
             x = i * PITCH + (PITCH - LENGTH) // 2
-            top.shapes(poly).insert(box(x, y - 200, x + LENGTH, y + HEIGHT + 400))
+            stripe = db.Region(box(x, y - 200, x + LENGTH, y + HEIGHT + 400))
+            if (r, i) in holes:
+                stripe -= db.Region(holes[r, i].moved(x, y))
+            top.shapes(poly).insert(stripe)
             landing = tech.poly_contact(top, x + LENGTH // 2, y + HEIGHT + 400)
             tech.label(top, "metal1", landing, NETS[letter])
+            if (r, i) in labels:
+                tech.label(top, "metal1", landing, labels[r, i])
     width = um(kit.primitives["ptap_ring"]["tap_width"])
     sides = rings.draw(tech, top, rings.clearance(tech, top, width), width)
     tech.label(top, "metal1", sides["bottom"], "B")
