@@ -1,18 +1,20 @@
 import re
 import subprocess
 import sys
+from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
 import shuttra.checks.__main__ as checks
 from cases import layouts
-from shuttra.checks import centroid, layout, ring
+from shuttra.checks import Result, centroid, layout, ring
 from shuttra.kit import KITS, ROOT, load
 from shuttra.kit.geometry import um
 from shuttra.views import spice
 
 STEP = 5  # the grid of both kits in database units
+PAIR = ("GA", "GB", "B")
 
 
 @pytest.fixture(scope="module", params=KITS)
@@ -29,6 +31,12 @@ def verdict(kit, path, check):
     return results[0]
 
 
+def judged(kit, path, name):
+    """The centroid check's result on the cell `name`, wherever it sits in the GDS at `path`."""
+    ok, text = centroid.judge(kit, layout.read(kit.tech, path, name), *PAIR)
+    return Result(ok, centroid.NAME, name, "GA/GB", text)
+
+
 def passes(result):
     assert result.ok, result.line()
 
@@ -39,9 +47,16 @@ def fails(result, *words):
         assert word in result.text, result.line()
 
 
-def apart(dx, dy):
-    """How a centroid check message gives two centroids (dx, dy) database units apart."""
-    return f"({dx / 1000:+.5f}, {dy / 1000:+.5f}) um apart"
+def apart(dx, dy, unit=1):
+    """How a centroid check message gives two centroids (dx, dy) database units apart, in a
+    database unit of `unit` nm."""
+    return f"({float(dx * unit):+g}, {float(dy * unit):+g}) nm apart"
+
+
+def where(box):
+    """How a check message gives a box drawn in database units of 1 nm."""
+    b = box.to_dtype(0.001)
+    return f"({b.left:.3f}, {b.bottom:.3f})..({b.right:.3f}, {b.top:.3f}) um"
 
 
 def test_grid_is_one_step(kit):
@@ -169,6 +184,11 @@ def test_ring_metal_away_from_its_label_fails(kit, tmp_path):
     fails(verdict(kit, path, ring), "does not reach label B")
 
 
+def test_ring_metal_touching_its_label_at_a_corner_fails(kit, tmp_path):
+    path = layouts.ring_label_away(kit, tmp_path / "diffpair.gds", corner=True)
+    fails(verdict(kit, path, ring), "does not reach label B")
+
+
 # CENTROID
 
 @pytest.mark.parametrize("dx, dy", [(-STEP, 0), (STEP, 0), (0, STEP), (0, -STEP)])
@@ -182,25 +202,41 @@ def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy):
 @pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
 def test_one_finger_moved_one_grid_step_fails(kit, tmp_path, net, sign, dx, dy):
     path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1)
-    fails(verdict(kit, path, centroid), apart(sign * dx / 4, sign * dy / 4), "more than half a database unit")
+    fails(verdict(kit, path, centroid), apart(Fraction(sign * dx, 4), Fraction(sign * dy, 4)), "must coincide")
 
 
-# Moving one finger of the four by two database units puts the centroids exactly half a unit
-# apart. Three units put them a quarter unit past it, the least step past half that moving one
-# finger by whole units can make.
-@pytest.mark.parametrize("dx, dy", [(2, 0), (-2, 0), (0, 2), (0, -2)])
+# One finger moved one database unit puts the centroids a quarter unit apart, the least
+# offset this geometry can take
+@pytest.mark.parametrize("dx, dy", [(1, 0), (-1, 0), (0, 1), (0, -1)])
 @pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
-def test_centroids_half_a_unit_apart_pass(kit, tmp_path, net, sign, dx, dy):
-    result = verdict(kit, layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1), centroid)
-    passes(result)
-    assert apart(sign * dx / 4, sign * dy / 4) in result.text
-
-
-@pytest.mark.parametrize("dx, dy", [(3, 0), (0, -3)])
-@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
-def test_centroids_just_past_half_a_unit_apart_fail(kit, tmp_path, net, sign, dx, dy):
+def test_centroids_a_quarter_unit_apart_fail(kit, tmp_path, net, sign, dx, dy):
     path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1)
-    fails(verdict(kit, path, centroid), apart(sign * dx / 4, sign * dy / 4))
+    fails(verdict(kit, path, centroid), apart(Fraction(sign * dx, 4), Fraction(sign * dy, 4)), "must coincide")
+
+
+def test_sixteen_fingers_per_device_pass(kit, tmp_path):
+    path = layouts.clean(layouts.resized(kit, fingers=16), tmp_path / "diffpair.gds")
+    passes(verdict(kit, path, centroid))
+
+
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (0, -STEP), (STEP, STEP)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_one_of_sixteen_fingers_moved_one_grid_step_fails(kit, tmp_path, net, sign, dx, dy):
+    sixteen = layouts.resized(kit, fingers=16)
+    path = layouts.gates_moved(sixteen, tmp_path / "diffpair.gds", net, dx, dy, count=1)
+    fails(verdict(kit, path, centroid), apart(Fraction(sign * dx, 16), Fraction(sign * dy, 16)), "must coincide")
+
+
+# A database unit as large as the grid, where one of two fingers moved one unit puts the
+# centroids half a unit apart
+@pytest.mark.parametrize("moved, ok", [({}, True), ({(0, 1): STEP}, False)], ids=["clean", "moved"])
+def test_two_fingers_on_a_unit_as_large_as_the_grid(kit, tmp_path, moved, ok):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], moved=moved, unit=kit.tech.grid)
+    result = verdict(kit, path, centroid)
+    if ok:
+        passes(result)
+    else:
+        fails(result, apart(Fraction(1, 2), 0, unit=STEP), "must coincide")
 
 
 @pytest.mark.parametrize("net", ["GA", "GB"])
@@ -211,6 +247,40 @@ def test_one_finger_one_grid_step_wider_fails(kit, tmp_path, net):
     areas = {"GA": each, "GB": each}
     areas[net] += STEP * um(params["length"])
     fails(result, f"gate areas of GA and GB differ, {areas['GA'] / 1e6:.6f} and {areas['GB'] / 1e6:.6f} um2")
+
+
+# Two fingers 10 nm wider and two 10 nm narrower, in mirrored places, keep the area and
+# the centroid of their device
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_wider_and_narrower_fingers_fail(kit, tmp_path, net):
+    extra = {0: 2 * STEP, 3: 2 * STEP, 1: -2 * STEP, 2: -2 * STEP}
+    result = verdict(kit, layouts.fingers_resized(kit, tmp_path / "diffpair.gds", net, extra), centroid)
+    params = kit.primitives["diffpair"]
+    length, width = params["length"], params["finger_width"]
+    usual = f"where 4 gates of GA and GB are {length:g} by {width:g} um"
+    fails(result, f"is {length:g} by {width + 0.01:g} um, {usual}", f"is {length:g} by {width - 0.01:g} um, {usual}")
+    assert result.text.count(usual) == 4, result.line()
+    assert "must coincide" not in result.text and "areas" not in result.text, result.line()
+
+
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_one_finger_one_grid_step_longer_fails(kit, tmp_path, net):
+    result = verdict(kit, layouts.fingers_lengthened(kit, tmp_path / "diffpair.gds", net, STEP), centroid)
+    params = kit.primitives["diffpair"]
+    gate = layouts.Drawn(kit).gates()[net][0]
+    place = where(db.Box(gate.left, gate.bottom, gate.right + STEP, gate.top))
+    fails(result, f"the {net} gate at {place} is {params['length'] + 0.005:g} by {params['finger_width']:g} um, "
+                  "where 7 gates")
+
+
+def test_every_finger_of_one_net_longer_fails(kit, tmp_path):
+    path = layouts.fingers_lengthened(kit, tmp_path / "diffpair.gds", "GA", STEP, count=None)
+    fails(verdict(kit, path, centroid), "come in 2 sizes, none of them shared by most gates")
+
+
+@pytest.mark.parametrize("row, counts", [("dABAd", "GA and GB have 2 and 1 gates"), ("dBABd", "GA and GB have 1 and 2 gates")])
+def test_unequal_gate_counts_fail(kit, tmp_path, row, counts):
+    fails(verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", [row]), centroid), counts)
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -267,6 +337,31 @@ def test_gate_with_a_hole_counts_its_area_and_centroid_without_it(kit, tmp_path)
 def test_gates_with_like_holes_pass(kit, tmp_path):
     holes = {(0, gate): HOLE for gate in range(1, 5)}
     passes(verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], holes=holes), centroid))
+
+
+# PRIMITIVES PLACED IN A BIGGER LAYOUT
+
+@pytest.mark.parametrize("moved", ["small", "large"])
+def test_each_pair_of_an_assembly_is_read_alone(kit, tmp_path, moved):
+    cells = {"small": layouts.Drawn(kit), "large": layouts.Drawn(layouts.resized(kit, fingers=8))}
+    layouts.move(cells[moved], "GA", STEP, count=1)
+    path = layouts.assembly(tmp_path / "assembly.gds", cells)
+    for name in cells:
+        result = judged(kit, path, name)
+        if name == moved:
+            fails(result, "must coincide")
+        else:
+            passes(result)
+
+
+# Read together, the two moves would cancel
+def test_opposite_moves_side_by_side_each_fail(kit, tmp_path):
+    cells = {"plus": layouts.Drawn(kit), "minus": layouts.Drawn(kit)}
+    layouts.move(cells["plus"], "GA", STEP, count=1)
+    layouts.move(cells["minus"], "GA", -STEP, count=1)
+    path = layouts.assembly(tmp_path / "assembly.gds", cells)
+    fails(judged(kit, path, "plus"), apart(Fraction(STEP, 4), 0))
+    fails(judged(kit, path, "minus"), apart(Fraction(-STEP, 4), 0))
 
 
 # COMMAND LINE

@@ -1,3 +1,4 @@
+from collections import Counter
 from fractions import Fraction
 
 import klayout.db as db
@@ -7,10 +8,6 @@ from shuttra.checks import Result
 from shuttra.checks.layout import coherent
 
 NAME = "centroid"
-
-# On the kit's grid the centroids of a common-centroid pair coincide exactly, so they may
-# lie no more than half a database unit apart
-HALF = Fraction(1, 2)
 
 
 def items(kit, cell):
@@ -44,20 +41,25 @@ def judge(kit, view, net_a, net_b, dummy):
     for net in (net_a, net_b):
         mine = [gate for gate, on in gates if on == net]
         if mine:
-            found[net] = centroid(mine)
+            found[net] = moments_of(mine)
         else:
             problems.append(f"no gate on {net}")
     summary = ""
     if len(found) == 2:
         (area_a, ax, ay), (area_b, bx, by) = found[net_a], found[net_b]
-        dx, dy = ax - bx, ay - by
-        summary = (f"centroids of {net_a} and {net_b} at {um_pair(view, ax, ay)} and "
-                   f"{um_pair(view, bx, by)} um are {um_pair(view, dx, dy, sign='+')} um apart")
-        if abs(dx) > HALF or abs(dy) > HALF:
-            problems.append(f"{summary}, more than half a database unit ({view.um(0.5):g} um)")
+        (cax, cay), (cbx, cby) = centroid(found[net_a]), centroid(found[net_b])
+        summary = (f"centroids of {net_a} and {net_b} at {um_pair(view, cax, cay)} and "
+                   f"{um_pair(view, cbx, cby)} um are {nm_pair(view, cax - cbx, cay - cby)} nm apart")
+
+        # Compare exactly, each first moment times the other device's area. On the kit's
+        # grid the centroids of a common-centroid pair coincide, and one of n fingers moved
+        # one grid step moves its device's centroid by only 1/n of a step.
+        if ax * area_b != bx * area_a or ay * area_b != by * area_a:
+            problems.append(f"{summary} where they must coincide")
         if area_a != area_b:
             problems.append(f"gate areas of {net_a} and {net_b} differ, {um2(view, area_a)} and "
                             f"{um2(view, area_b)} um2")
+    problems += unlike(view, gates, net_a, net_b)
 
     rows = rows_of(view, gates)
     for number, row in enumerate(rows, 1):
@@ -67,17 +69,60 @@ def judge(kit, view, net_a, net_b, dummy):
                                 f"{view.where(gate.bbox())} is on {on or 'no net of the pair'}, not {dummy}")
     if problems:
         return False, "; ".join(problems)
-    return True, (f"{summary}, within half a database unit, gate areas equal at {um2(view, area_a)} um2; "
+    mine = [gate for gate, on in gates if on == net_a]
+    return True, (f"{summary}, gate areas equal at {um2(view, area_a)} um2, {len(mine)} gates of "
+                  f"{size_text(view, size_of(mine[0]))} on each of {net_a} and {net_b}; "
                   f"{len(rows)} row(s) with {dummy} dummies at both ends")
 
 
-def um_pair(view, x, y, sign=""):
+def unlike(view, gates, net_a, net_b):
+    """What keeps the gates of the pair from matching one for one: unequal counts, or a gate
+    whose size (its extent in x by y) differs from that of most gates of the pair."""
+    paired = [(gate, on) for gate, on in gates if on in (net_a, net_b)]
+    problems = []
+    counts = Counter(on for _gate, on in paired)
+    if counts[net_a] != counts[net_b]:
+        problems.append(f"{net_a} and {net_b} have {counts[net_a]} and {counts[net_b]} gates")
+    sizes = Counter(size_of(gate) for gate, _on in paired)
+    if len(sizes) < 2:
+        return problems
+    (usual, most), (_next, second) = sizes.most_common(2)
+    if most == second:
+        listing = ", ".join(f"the {on} gate at {view.where(gate.bbox())} is {size_text(view, size_of(gate))}"
+                            for gate, on in paired)
+        return problems + [f"the gates of {net_a} and {net_b} come in {len(sizes)} sizes, none of them "
+                           f"shared by most gates ({listing})"]
+    for gate, on in paired:
+        if size_of(gate) != usual:
+            problems.append(f"the {on} gate at {view.where(gate.bbox())} is {size_text(view, size_of(gate))}, "
+                            f"where {most} gates of {net_a} and {net_b} are {size_text(view, usual)}")
+    return problems
+
+
+def size_of(gate):
+    """A gate's extent in x and in y, in database units."""
+    box = gate.bbox()
+    return box.width(), box.height()
+
+
+def size_text(view, size):
+    return f"{view.um(size[0]):g} by {view.um(size[1]):g} um"
+
+
+def um_pair(view, x, y):
     """An exact (x, y) in database units as um, to a hundredth of a nanometre."""
-    return f"({view.um(float(x)):{sign}.5f}, {view.um(float(y)):{sign}.5f})"
+    return f"({view.um(float(x)):.5f}, {view.um(float(y)):.5f})"
+
+
+def nm_pair(view, x, y):
+    """An exact (dx, dy) in database units as nm, never rounded to zero."""
+    unit = Fraction(repr(view.layout.dbu)) * 1000
+    return f"({float(x * unit):+g}, {float(y * unit):+g})"
 
 
 def um2(view, area):
-    return f"{float(area) * view.layout.dbu ** 2:.6f}"
+    """Twice an area in database units as um2."""
+    return f"{float(area) / 2 * view.layout.dbu ** 2:.6f}"
 
 
 def rows_of(view, gates):
@@ -89,12 +134,13 @@ def rows_of(view, gates):
         inside = db.Region(region)
         row = [(gate, on) for gate, on in gates if not inside.interacting(db.Region(gate)).is_empty()]
         if row:
-            rows.append(sorted(row, key=lambda pair: centroid([pair[0]])[1]))
+            rows.append(sorted(row, key=lambda pair: centroid(moments_of([pair[0]]))[0]))
     return rows
 
 
-def centroid(polygons):
-    """Area and area centroid (x, y) of `polygons`, holes taken out, exact in database units."""
+def moments_of(polygons):
+    """Twice the area and six times the first moments (x, y) of `polygons`, holes taken out,
+    as integers in database units."""
     area = mx = my = 0
     for polygon in polygons:
         outlines = [list(polygon.each_point_hull())]
@@ -105,7 +151,13 @@ def centroid(polygons):
             area += sign * a
             mx += sign * x
             my += sign * y
-    return Fraction(area, 2), Fraction(mx, 3 * area), Fraction(my, 3 * area)
+    return area, mx, my
+
+
+def centroid(sums):
+    """The exact centroid (x, y) in database units, from the sums moments_of gives."""
+    area, mx, my = sums
+    return Fraction(mx, 3 * area), Fraction(my, 3 * area)
 
 
 def moments(points):

@@ -9,8 +9,8 @@ class InputError(Exception):
 
 
 def read(tech, path, name):
-    """The cell `name` of the GDS at `path`, flattened; refuses a missing or garbled file or a
-    missing cell."""
+    """A flat copy of the cell `name`, wherever it sits in the GDS at `path`; refuses a
+    missing or garbled file or a missing cell."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such GDS file")
@@ -20,15 +20,19 @@ def read(tech, path, name):
     except RuntimeError as error:
         reason = str(error).split(", in file:")[0].split(" in Layout.read")[0]
         raise InputError(f"{path}: not a readable GDS ({reason})") from None
-    top = layout.cell(name)
-    if top is None:
+    source = layout.cell(name)
+    if source is None:
         found = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
         raise InputError(f"{path}: no cell named {name} (top cells: {found})")
 
-    # Flatten our copy of the file. The net builder keeps no circuit under the name of
-    # a top cell that only places other cells.
+    # Copy the cell into a layout of its own before flattening it, so that cells placed
+    # beside it in a bigger layout stay out of its checks
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    top = copy.create_cell(name)
+    top.copy_tree(source)
     top.flatten(True)
-    return View(tech, layout, top)
+    return View(tech, copy, top)
 
 
 def coherent(region):
@@ -79,55 +83,60 @@ class View:
 class Nets:
     """Nets through the kit's connections and label texts.
 
-    Diffusion and taps join nothing: a row's diffusion would short its sources and
-    drains, and a tap's would join the ring to every device bulk.
+    Pieces of one layer join where they overlap or share an edge, and two layers join
+    where a piece of one shares area with a piece of the other. Pieces that touch only at
+    a corner point stay apart, which klayout's LayoutToNetlist would join. Diffusion and
+    taps join nothing: a row's diffusion would short its sources and drains, and a tap's
+    would join the ring to every device bulk.
     """
 
-    KEPT = ("gate", "poly", "metal1", "metal2")
-
     def __init__(self, view):
-        tech, layout = view.tech, view.layout
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, view.top, []))
-        layers = {}
-
-        def polygons(role):
-            if role not in layers:
-                layers[role] = l2n.make_polygon_layer(tech.layer(layout, role), role)
-                l2n.connect(layers[role])
-            return layers[role]
-
+        tech = view.tech
+        joints = [("gate", "poly")]
         for lower, cut, upper in tech.connections:
-            if lower in ("diffusion", "tap"):
-                continue
-            l2n.connect(polygons(lower), polygons(cut))
-            l2n.connect(polygons(cut), polygons(upper))
+            if lower not in ("diffusion", "tap"):
+                joints += [(lower, cut), (cut, upper)]
+        self.pieces = {"gate": list(view.gates.each())}
+        for role in {role for joint in joints for role in joint} - {"gate"}:
+            self.pieces[role] = list(view.region(role).each())
 
-        diffusion = l2n.make_polygon_layer(tech.layer(layout, "diffusion"), "diffusion")
-        pimplant = l2n.make_polygon_layer(tech.layer(layout, "pimplant"), "pimplant")
-        gate = (polygons("poly") & diffusion) - pimplant
-        l2n.register(gate, "gate")
-        layers["gate"] = gate
-        l2n.connect(gate)
-        l2n.connect(gate, polygons("poly"))
+        # NUMBER THE NETS
+        parent = {(role, i): (role, i) for role, pieces in self.pieces.items() for i in range(len(pieces))}
 
-        texts = []
+        def root(piece):
+            while parent[piece] != piece:
+                parent[piece] = parent[parent[piece]]
+                piece = parent[piece]
+            return piece
+
+        for first, second in joints:
+            for i, j in overlaps(self.pieces[first], self.pieces[second]):
+                parent[root((first, i))] = root((second, j))
+        self.net = {piece: root(piece) for piece in parent}
+
+        # LABELS
+        self.names = {}
         for metal, (_pin, note) in tech.pins.items():
-            text = l2n.make_text_layer(tech.layer(layout, note), note)
-            l2n.connect(polygons(metal), text)
-            texts.append(text)
-
-        l2n.extract_netlist()
-        circuit = l2n.netlist().circuit_by_name(view.name)
-        self.nets = []
-        for net in circuit.each_net():
-            labels = {t.string for text in texts for t in l2n.shapes_of_net(net, text, True).each()}
-            shapes = {role: l2n.shapes_of_net(net, layers[role], True) for role in self.KEPT if role in layers}
-            self.nets.append((labels, shapes))
+            texts = db.Texts(view.top.begin_shapes_rec(tech.layer(view.layout, note)))
+            for text in texts.each():
+                spot = db.Point(text.x, text.y)
+                for i, polygon in enumerate(self.pieces.get(metal, [])):
+                    if polygon.bbox().contains(spot) and polygon.inside(spot):
+                        self.names.setdefault(self.net[metal, i], set()).add(text.string)
 
     def labels(self, role, region):
-        """The labels of every net with a shape on `role` touching `region`."""
+        """The labels of every net with a piece on `role` sharing area with `region`."""
         found = set()
-        for labels, shapes in self.nets:
-            if role in shapes and not shapes[role].interacting(region).is_empty():
-                found |= labels
+        for i, _j in overlaps(self.pieces[role], list(region.each())):
+            found |= self.names.get(self.net[role, i], set())
         return found
+
+
+def overlaps(first, second):
+    """The pairs (i, j) where polygon i of `first` and polygon j of `second` share area."""
+    others = db.Region(second)
+    others.merged_semantics = False
+    index = {polygon: j for j, polygon in enumerate(second)}
+    for i, polygon in enumerate(first):
+        for hit in others.overlapping(db.Region(polygon)).each():
+            yield i, index[hit]

@@ -1,3 +1,5 @@
+import dataclasses
+
 import klayout.db as db
 
 from shuttra import primitives
@@ -28,6 +30,28 @@ def nested(kit, path, placements, cell="diffpair"):
         child.move_instances(top)
         child.transform(placement.inverted())
         top.insert(db.CellInstArray(child.cell_index(), placement))
+    layout.write(str(path))
+    return path
+
+
+def resized(kit, **sizes):
+    """`kit` with its diffpair drawn at other sizes, such as fingers=16."""
+    diffpair = {**kit.primitives["diffpair"], **sizes}
+    return dataclasses.replace(kit, primitives={**kit.primitives, "diffpair": diffpair})
+
+
+def assembly(path, cells):
+    """A top cell "assembly" placing side by side each built cell of `cells`, {name: Drawn},
+    under its name."""
+    first = next(iter(cells.values()))
+    layout = first.tech.new_layout()
+    top = layout.create_cell("assembly")
+    x = 0
+    for name, cell in cells.items():
+        placed = layout.create_cell(name)
+        placed.copy_tree(cell.top)
+        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(x - placed.bbox().left, 0)))
+        x += placed.bbox().width() + 2000
     layout.write(str(path))
     return path
 
@@ -175,8 +199,9 @@ def ring_deleted(kit, path, name="diffpair", stray_tie=False):
     return cell.write(path)
 
 
-def ring_label_away(kit, path):
-    """The ring's B label moved from the ring to a metal1 island below it."""
+def ring_label_away(kit, path, corner=False):
+    """The ring's B label moved from the ring to a metal1 island below it, or with `corner`
+    to an island whose upper right corner touches the ring's lower left corner."""
     cell = Drawn(kit)
     _implant, outer, _hole = cell.ring_band()
     pin, text = cell.tech.pins["metal1"]
@@ -186,17 +211,28 @@ def ring_label_away(kit, path):
             spot = db.Region(db.Box(shape.text_pos, shape.text_pos))
             cell.replace(pin, cell.region(pin).not_interacting(spot))
             labels.erase(shape)
-    island = box(outer.left, outer.bottom - 1000, outer.left + 500, outer.bottom - 500)
+    if corner:
+        # The ring's metal1 reaches the outer corners of its tap loop
+        _loop, outer, _hole = cell.tap_loop()
+        island = box(outer.left - 500, outer.bottom - 500, outer.left, outer.bottom)
+    else:
+        island = box(outer.left, outer.bottom - 1000, outer.left + 500, outer.bottom - 500)
     cell.shapes("metal1").insert(island)
     cell.tech.label(cell.top, "metal1", island, "B")
     return cell.write(path)
 
 
 def gates_moved(kit, path, net, dx=0, dy=0, count=None):
+    """The built diffpair of `kit` with the first `count` gates on `net` moved (see move)."""
+    cell = Drawn(kit)
+    move(cell, net, dx, dy, count)
+    return cell.write(path)
+
+
+def move(cell, net, dx=0, dy=0, count=None):
     """The first `count` gates on `net` (all by default) moved by (dx, dy) database units,
     their areas kept: the poly over the diffusion moved in x, and the diffusion under it
     moved in y."""
-    cell = Drawn(kit)
     gates = cell.gates()[net][:count]
     poly, diffusion = cell.region("poly"), cell.region("diffusion")
     for gate in gates:
@@ -206,7 +242,6 @@ def gates_moved(kit, path, net, dx=0, dy=0, count=None):
         diffusion = diffusion - db.Region(column) + db.Region(column.moved(0, dy))
     cell.replace("poly", poly)
     cell.replace("diffusion", diffusion)
-    return cell.write(path)
 
 
 def finger_widened(kit, path, net, extra):
@@ -214,6 +249,28 @@ def finger_widened(kit, path, net, extra):
     cell = Drawn(kit)
     gate = cell.gates()[net][0]
     cell.shapes("diffusion").insert(box(gate.left, gate.top, gate.right, gate.top + extra))
+    return cell.write(path)
+
+
+def fingers_resized(kit, path, net, extra):
+    """Fingers on `net` drawn wider by `extra`, {finger: database units} with fingers counted
+    from the left, half at the top and half at the bottom. A negative width narrows a finger."""
+    cell = Drawn(kit)
+    gates = cell.gates()[net]
+    diffusion = cell.region("diffusion")
+    for finger, width in extra.items():
+        gate = gates[finger]
+        diffusion = diffusion - db.Region(gate) + db.Region(gate.enlarged(0, width // 2))
+    cell.replace("diffusion", diffusion)
+    return cell.write(path)
+
+
+def fingers_lengthened(kit, path, net, extra, count=1):
+    """The first `count` fingers on `net` (all with None) drawn `extra` database units longer,
+    at their right side."""
+    cell = Drawn(kit)
+    for gate in cell.gates()[net][:count]:
+        cell.shapes("poly").insert(box(gate.right, gate.bottom, gate.right + extra, gate.top))
     return cell.write(path)
 
 
@@ -242,14 +299,16 @@ ROW_PITCH = 2400
 NETS = {"A": "GA", "B": "GB", "d": "B"}
 
 
-def rows(kit, path, pattern, labels=None, holes=None):
+def rows(kit, path, pattern, labels=None, holes=None, moved=None, unit=None):
     """Rows of gates stacked upwards, one string a row and one letter a gate (A on GA,
     B on GB, d a dummy on B), each gate with its own contacted metal1 pad and label,
     inside a ptap ring labelled B. `labels` gives a gate, as (row, gate), a second label
     on its pad; `holes` gives a gate a hole in its poly, as a box from the gate's lower
-    left corner. The top cell takes the built diffpair's name."""
+    left corner; `moved` moves a gate's poly by so many database units in x. With `unit`
+    the layout is written in that database unit (in um) instead of the kit's. The top cell
+    takes the built diffpair's name."""
     tech = kit.tech
-    labels, holes = labels or {}, holes or {}
+    labels, holes, moved = labels or {}, holes or {}, moved or {}
     layout = tech.new_layout()
     top = layout.create_cell(top_name(kit, "diffpair"))
     diffusion, poly = tech.layer(layout, "diffusion"), tech.layer(layout, "poly")
@@ -257,7 +316,7 @@ def rows(kit, path, pattern, labels=None, holes=None):
         y = r * ROW_PITCH
         top.shapes(diffusion).insert(box(0, y, PITCH * len(row), y + HEIGHT))
         for i, letter in enumerate(row):
-            x = i * PITCH + (PITCH - LENGTH) // 2
+            x = i * PITCH + (PITCH - LENGTH) // 2 + moved.get((r, i), 0)
             stripe = db.Region(box(x, y - 200, x + LENGTH, y + HEIGHT + 400))
             if (r, i) in holes:
                 stripe -= db.Region(holes[r, i].moved(x, y))
@@ -269,5 +328,8 @@ def rows(kit, path, pattern, labels=None, holes=None):
     width = um(kit.primitives["ptap_ring"]["tap_width"])
     sides = rings.draw(tech, top, rings.clearance(tech, top, width), width)
     tech.label(top, "metal1", sides["bottom"], "B")
+    if unit:
+        layout.transform(db.ICplxTrans(layout.dbu / unit))
+        layout.dbu = unit
     layout.write(str(path))
     return path
