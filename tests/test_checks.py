@@ -1,16 +1,21 @@
+import re
 import subprocess
 import sys
+from fractions import Fraction
 
+import klayout.db as db
 import pytest
 
+import shuttra.checks.__main__ as checks
 from cases import layouts
 from shuttra import primitives
-from shuttra.checks import centroid, layout, ring
+from shuttra.checks import Result, centroid, layout, ring
 from shuttra.kit import KITS, ROOT, load
 from shuttra.kit.geometry import um
 from shuttra.views import spice
 
 STEP = 5  # the grid of both kits in database units
+PAIR = ("GA", "GB", "B")
 
 
 @pytest.fixture(scope="module", params=KITS)
@@ -18,17 +23,41 @@ def kit(request):
     return load(request.param)
 
 
-def verdict(kit, path, check, cell="diffpair"):
-    """The one result of `check` on the cell of the GDS at `path`."""
-    results = check.check(kit, layout.read(kit.tech, path, cell))
+def verdict(kit, path, check):
+    """The one result of `check` on the top cell of the GDS at `path`."""
+    found = db.Layout()
+    found.read(str(path))
+    results = check.check(kit, layout.read(kit.tech, path, found.top_cell().name))
     assert len(results) == 1
     return results[0]
+
+
+def judged(kit, path, name):
+    """The centroid check's result on the cell `name`, wherever it sits in the GDS at `path`."""
+    ok, text = centroid.judge(kit, layout.read(kit.tech, path, name), *PAIR)
+    return Result(ok, centroid.NAME, name, "GA/GB", text)
+
+
+def passes(result):
+    assert result.ok, result.line()
 
 
 def fails(result, *words):
     assert not result.ok, result.line()
     for word in words:
         assert word in result.text, result.line()
+
+
+def apart(dx, dy, unit=1):
+    """How a centroid check message gives two centroids (dx, dy) database units apart, in a
+    database unit of `unit` nm."""
+    return f"({float(dx * unit):+g}, {float(dy * unit):+g}) nm apart"
+
+
+def where(box):
+    """How a check message gives a box drawn in database units of 1 nm."""
+    b = box.to_dtype(0.001)
+    return f"({b.left:.3f}, {b.bottom:.3f})..({b.right:.3f}, {b.top:.3f}) um"
 
 
 def test_grid_is_one_step(kit):
@@ -39,13 +68,46 @@ def test_grid_is_one_step(kit):
 
 @pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
 def test_built_cell_passes_the_ring_check(kit, tmp_path, cell):
-    result = verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring, cell)
-    assert result.ok, result.line()
+    passes(verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring))
 
 
 def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
     result = verdict(kit, layouts.clean(kit, tmp_path / "diffpair.gds"), centroid)
-    assert result.ok, result.line()
+    passes(result)
+    assert apart(0, 0) in result.text
+
+
+# HIERARCHY
+
+PLACEMENTS = {
+    "one level moved": [db.Trans(1200, -3400)],
+    "two levels rotated and mirrored": [db.Trans(db.Trans.R90, 700, 1500),
+                                        db.Trans(db.Trans.M45, -2500, 300)],
+}
+
+
+@pytest.mark.parametrize("placements", PLACEMENTS.values(), ids=PLACEMENTS.keys())
+@pytest.mark.parametrize("check", [ring, centroid], ids=["ring", "centroid"])
+def test_nested_diffpair_passes(kit, tmp_path, placements, check):
+    passes(verdict(kit, layouts.nested(kit, tmp_path / "diffpair.gds", placements), check))
+
+
+@pytest.mark.parametrize("broken, other", [(ring, centroid), (centroid, ring)], ids=["ring", "centroid"])
+def test_check_that_raises_fails_each_of_its_items(kit, tmp_path, monkeypatch, broken, other):
+    def judge(*_args):
+        raise ValueError("probe")
+
+    monkeypatch.setattr(broken, "judge", judge)
+    for cell in kit.primitives:
+        layouts.clean(kit, tmp_path / f"{primitives.built_name(kit, cell)}.gds", cell)
+    results = checks.run(kit, tmp_path)
+    raised = [result for result in results if result.check == broken.NAME]
+    owned = [item for cell in kit.primitives for item in broken.items(kit, cell)]
+    assert raised and [result.item for result in raised] == owned
+    for result in raised:
+        fails(result, "ValueError: probe")
+    others = [result for result in results if result.check == other.NAME]
+    assert others and all(result.ok for result in others), others
 
 
 # RING
@@ -53,7 +115,18 @@ def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
 @pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
 def test_ring_gap_of_one_grid_step_is_open(kit, tmp_path, cell):
     path = layouts.ring_gap(kit, tmp_path / f"{cell}.gds", cell)
-    fails(verdict(kit, path, ring, cell), "ring open", "broken at")
+    fails(verdict(kit, path, ring), "ring open", "broken at")
+
+
+def test_ring_gap_is_named_where_it_is(kit, tmp_path):
+    result = verdict(kit, layouts.ring_gap(kit, tmp_path / "diffpair.gds"), ring)
+    found = re.search(r"broken at \(([-\d.]+), ([-\d.]+)\)\.\.\(([-\d.]+), ([-\d.]+)\) um", result.text)
+    assert found, result.line()
+    left, bottom, right, top = map(float, found.groups())
+    slot = layouts.ring_gap_slot(kit)
+    step = kit.tech.grid
+    assert abs(left - slot.left) <= step and abs(right - slot.right) <= step, result.line()
+    assert slot.bottom - step <= bottom < top <= slot.top + step, result.line()
 
 
 def test_gap_in_the_tap_alone_is_open(kit, tmp_path):
@@ -66,10 +139,40 @@ def test_gap_in_the_ring_metal_alone_fails(kit, tmp_path):
     fails(verdict(kit, path, ring), "ring metal open")
 
 
+def test_ring_halves_touching_at_corners_are_open(kit, tmp_path):
+    path = layouts.ring_halves(kit, tmp_path / "diffpair.gds", touching=True)
+    fails(verdict(kit, path, ring), "ring open", "touch only at corner points")
+
+
+def test_ring_metal_halves_touching_at_corners_are_open(kit, tmp_path):
+    path = layouts.ring_halves(kit, tmp_path / "diffpair.gds", touching=True, roles=["metal1"])
+    fails(verdict(kit, path, ring), "ring metal open")
+
+
+def test_ring_halves_overlapping_pass(kit, tmp_path):
+    passes(verdict(kit, layouts.ring_halves(kit, tmp_path / "diffpair.gds", touching=False), ring))
+
+
+def test_ring_without_contacts_is_not_contacted(kit, tmp_path):
+    path = layouts.ring_contacts_removed(kit, tmp_path / "diffpair.gds", layouts.CUTS)
+    fails(verdict(kit, path, ring), "ring not contacted")
+
+
+def test_ring_without_one_layer_of_cuts_is_not_contacted(kit, tmp_path):
+    for cut in [role for role in layouts.CUTS if role in kit.tech.roles]:
+        path = layouts.ring_contacts_removed(kit, tmp_path / f"{cut}.gds", [cut])
+        fails(verdict(kit, path, ring), f"ring not contacted: no {cut} ")
+
+
+def test_metal_loop_within_the_tap_width_is_open(kit, tmp_path):
+    path = layouts.ring_metal_spot_loop(kit, tmp_path / "diffpair.gds")
+    fails(verdict(kit, path, ring), "ring metal open")
+
+
 @pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
 def test_deleted_ring_is_missing(kit, tmp_path, cell):
     path = layouts.ring_deleted(kit, tmp_path / f"{cell}.gds", cell)
-    fails(verdict(kit, path, ring, cell), "ring missing")
+    fails(verdict(kit, path, ring), "ring missing")
 
 
 def test_deleted_ring_is_missing_while_another_tap_ties_the_substrate(kit, tmp_path):
@@ -82,30 +185,103 @@ def test_ring_metal_away_from_its_label_fails(kit, tmp_path):
     fails(verdict(kit, path, ring), "does not reach label B")
 
 
+def test_ring_metal_touching_its_label_at_a_corner_fails(kit, tmp_path):
+    path = layouts.ring_label_away(kit, tmp_path / "diffpair.gds", corner=True)
+    fails(verdict(kit, path, ring), "does not reach label B")
+
+
 # CENTROID
 
-@pytest.mark.parametrize("dx, dy, apart", [
-    (-STEP, 0, "(-0.0050, +0.0000) um apart"),  # A off to the left
-    (STEP, 0, "(+0.0050, +0.0000) um apart"),  # A off to the right
-    (0, STEP, "(+0.0000, +0.0050) um apart"),  # A off upwards
-    (0, -STEP, "(+0.0000, -0.0050) um apart"),  # A off downwards
-])
-def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy, apart):
+@pytest.mark.parametrize("dx, dy", [(-STEP, 0), (STEP, 0), (0, STEP), (0, -STEP)])
+def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy):
     path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", dx, dy)
-    fails(verdict(kit, path, centroid), apart)
+    fails(verdict(kit, path, centroid), apart(dx, dy))
 
 
-@pytest.mark.parametrize("dx, dy", [(STEP - 1, 0), (0, STEP - 1), (-(STEP - 1), -(STEP - 1))])
-def test_centroids_under_one_grid_step_apart_pass(kit, tmp_path, dx, dy):
-    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GB", dx, dy)
+# One finger of the four on a net moves that net's centroid a quarter as far
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP), (STEP, STEP)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_one_finger_moved_one_grid_step_fails(kit, tmp_path, net, sign, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1)
+    fails(verdict(kit, path, centroid), apart(Fraction(sign * dx, 4), Fraction(sign * dy, 4)), "must coincide")
+
+
+# One finger moved one database unit puts the centroids a quarter unit apart, the least
+# offset this geometry can take
+@pytest.mark.parametrize("dx, dy", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_centroids_a_quarter_unit_apart_fail(kit, tmp_path, net, sign, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", net, dx, dy, count=1)
+    fails(verdict(kit, path, centroid), apart(Fraction(sign * dx, 4), Fraction(sign * dy, 4)), "must coincide")
+
+
+def test_sixteen_fingers_per_device_pass(kit, tmp_path):
+    path = layouts.clean(layouts.resized(kit, fingers=16), tmp_path / "diffpair.gds")
+    passes(verdict(kit, path, centroid))
+
+
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (0, -STEP), (STEP, STEP)])
+@pytest.mark.parametrize("net, sign", [("GA", 1), ("GB", -1)])
+def test_one_of_sixteen_fingers_moved_one_grid_step_fails(kit, tmp_path, net, sign, dx, dy):
+    sixteen = layouts.resized(kit, fingers=16)
+    path = layouts.gates_moved(sixteen, tmp_path / "diffpair.gds", net, dx, dy, count=1)
+    fails(verdict(kit, path, centroid), apart(Fraction(sign * dx, 16), Fraction(sign * dy, 16)), "must coincide")
+
+
+# A database unit as large as the grid, where one of two fingers moved one unit puts the
+# centroids half a unit apart
+@pytest.mark.parametrize("moved, ok", [({}, True), ({(0, 1): STEP}, False)], ids=["clean", "moved"])
+def test_two_fingers_on_a_unit_as_large_as_the_grid(kit, tmp_path, moved, ok):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], moved=moved, unit=kit.tech.grid)
     result = verdict(kit, path, centroid)
-    assert result.ok, result.line()
+    if ok:
+        passes(result)
+    else:
+        fails(result, apart(Fraction(1, 2), 0, unit=STEP), "must coincide")
 
 
-def test_one_finger_moved_one_grid_step_stays_within_the_grid(kit, tmp_path):
-    path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", STEP, count=1)
-    result = verdict(kit, path, centroid)
-    assert result.ok, result.line()
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_one_finger_one_grid_step_wider_fails(kit, tmp_path, net):
+    result = verdict(kit, layouts.finger_widened(kit, tmp_path / "diffpair.gds", net, STEP), centroid)
+    params = kit.primitives["diffpair"]
+    each = um(params["finger_width"]) * um(params["length"]) * params["fingers"]
+    areas = {"GA": each, "GB": each}
+    areas[net] += STEP * um(params["length"])
+    fails(result, f"gate areas of GA and GB differ, {areas['GA'] / 1e6:.6f} and {areas['GB'] / 1e6:.6f} um2")
+
+
+# Two fingers 10 nm wider and two 10 nm narrower, in mirrored places, keep the area and
+# the centroid of their device
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_wider_and_narrower_fingers_fail(kit, tmp_path, net):
+    extra = {0: 2 * STEP, 3: 2 * STEP, 1: -2 * STEP, 2: -2 * STEP}
+    result = verdict(kit, layouts.fingers_resized(kit, tmp_path / "diffpair.gds", net, extra), centroid)
+    params = kit.primitives["diffpair"]
+    length, width = params["length"], params["finger_width"]
+    usual = f"where 4 gates of GA and GB are {length:g} by {width:g} um"
+    fails(result, f"is {length:g} by {width + 0.01:g} um, {usual}", f"is {length:g} by {width - 0.01:g} um, {usual}")
+    assert result.text.count(usual) == 4, result.line()
+    assert "must coincide" not in result.text and "areas" not in result.text, result.line()
+
+
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_one_finger_one_grid_step_longer_fails(kit, tmp_path, net):
+    result = verdict(kit, layouts.fingers_lengthened(kit, tmp_path / "diffpair.gds", net, STEP), centroid)
+    params = kit.primitives["diffpair"]
+    gate = layouts.Drawn(kit).gates()[net][0]
+    place = where(db.Box(gate.left, gate.bottom, gate.right + STEP, gate.top))
+    fails(result, f"the {net} gate at {place} is {params['length'] + 0.005:g} by {params['finger_width']:g} um, "
+                  "where 7 gates")
+
+
+def test_every_finger_of_one_net_longer_fails(kit, tmp_path):
+    path = layouts.fingers_lengthened(kit, tmp_path / "diffpair.gds", "GA", STEP, count=None)
+    fails(verdict(kit, path, centroid), "come in 2 sizes, none of them shared by most gates")
+
+
+@pytest.mark.parametrize("row, counts", [("dABAd", "GA and GB have 2 and 1 gates"), ("dBABd", "GA and GB have 1 and 2 gates")])
+def test_unequal_gate_counts_fail(kit, tmp_path, row, counts):
+    fails(verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", [row]), centroid), counts)
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -117,9 +293,16 @@ def test_missing_dummy_fails(kit, tmp_path, end):
     assert f"{other} end" not in result.text
 
 
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_pair_without_the_gates_of_one_net_fails(kit, tmp_path, net):
+    result = verdict(kit, layouts.net_dropped(kit, tmp_path / "diffpair.gds", net), centroid)
+    fails(result, f"no gate on {net}")
+    assert "no gate on" not in result.text.replace(f"no gate on {net}", "")
+
+
 def test_two_rows_in_common_centroid_pass(kit, tmp_path):
     result = verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dBAd"]), centroid)
-    assert result.ok, result.line()
+    passes(result)
     assert "2 row(s)" in result.text
 
 
@@ -130,7 +313,56 @@ def test_missing_dummy_in_the_second_row_fails(kit, tmp_path):
 
 def test_rows_without_common_centroid_fail(kit, tmp_path):
     path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABd", "dABd"])
-    fails(verdict(kit, path, centroid), "(-0.5000, +0.0000) um apart")
+    fails(verdict(kit, path, centroid), apart(-500, 0))
+
+
+# Gates 1 to 4 of the row dABBAd: A, B, B, A
+@pytest.mark.parametrize("gate, second, joined", [(1, "GB", "GA, GB"), (1, "B", "B, GA"), (2, "B", "B, GB")])
+def test_gate_joined_to_two_nets_fails(kit, tmp_path, gate, second, joined):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], labels={(0, gate): second})
+    fails(verdict(kit, path, centroid), f"joins {joined}")
+
+
+# A hole of 50 by 200 nm, centred across the gate's length and 700 nm up its 1 um width
+HOLE = db.Box(40, 600, 90, 800)
+
+
+# The hole takes 0.01 um2 at (0.75, 0.7) um out of A's 0.26 um2 at (1.5, 0.5) um
+def test_gate_with_a_hole_counts_its_area_and_centroid_without_it(kit, tmp_path):
+    path = layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], holes={(0, 1): HOLE})
+    result = verdict(kit, path, centroid)
+    fails(result, "centroids of GA and GB at (1.53000, 0.49200) and (1.50000, 0.50000) um",
+          "gate areas of GA and GB differ, 0.250000 and 0.260000 um2")
+
+
+def test_gates_with_like_holes_pass(kit, tmp_path):
+    holes = {(0, gate): HOLE for gate in range(1, 5)}
+    passes(verdict(kit, layouts.rows(kit, tmp_path / "diffpair.gds", ["dABBAd"], holes=holes), centroid))
+
+
+# PRIMITIVES PLACED IN A BIGGER LAYOUT
+
+@pytest.mark.parametrize("moved", ["small", "large"])
+def test_each_pair_of_an_assembly_is_read_alone(kit, tmp_path, moved):
+    cells = {"small": layouts.Drawn(kit), "large": layouts.Drawn(layouts.resized(kit, fingers=8))}
+    layouts.move(cells[moved], "GA", STEP, count=1)
+    path = layouts.assembly(tmp_path / "assembly.gds", cells)
+    for name in cells:
+        result = judged(kit, path, name)
+        if name == moved:
+            fails(result, "must coincide")
+        else:
+            passes(result)
+
+
+# Read together, the two moves would cancel
+def test_opposite_moves_side_by_side_each_fail(kit, tmp_path):
+    cells = {"plus": layouts.Drawn(kit), "minus": layouts.Drawn(kit)}
+    layouts.move(cells["plus"], "GA", STEP, count=1)
+    layouts.move(cells["minus"], "GA", -STEP, count=1)
+    path = layouts.assembly(tmp_path / "assembly.gds", cells)
+    fails(judged(kit, path, "plus"), apart(Fraction(STEP, 4), 0))
+    fails(judged(kit, path, "minus"), apart(Fraction(-STEP, 4), 0))
 
 
 # COMMAND LINE

@@ -1,7 +1,11 @@
+from collections import Counter
+from fractions import Fraction
+
 import klayout.db as db
 
 from shuttra import primitives
 from shuttra.checks import Result
+from shuttra.checks.layout import coherent
 
 NAME = "centroid"
 
@@ -34,20 +38,29 @@ def judge(kit, view, net_a, net_b, dummy):
             problems.append(f"the gate at {view.where(gate.bbox())} joins {', '.join(sorted(labels))}")
         gates.append((gate, labels.pop() if len(labels) == 1 else None))
 
-    found, where = {}, ""
+    found = {}
     for net in (net_a, net_b):
-        mine = db.Region([gate for gate, on in gates if on == net])
-        if mine.is_empty():
-            problems.append(f"no gate on {net}")
+        mine = [gate for gate, on in gates if on == net]
+        if mine:
+            found[net] = moments_of(mine)
         else:
-            found[net] = [view.um(v) for v in centroid(mine)]
+            problems.append(f"no gate on {net}")
+    summary = ""
     if len(found) == 2:
-        (ax, ay), (bx, by) = found[net_a], found[net_b]
-        dx, dy = ax - bx, ay - by
-        where = f"centroids of {net_a} and {net_b} at ({ax:.4f}, {ay:.4f}) and ({bx:.4f}, {by:.4f}) um"
-        grid = kit.tech.grid
-        if abs(dx) >= grid - 1e-9 or abs(dy) >= grid - 1e-9:
-            problems.append(f"{where} are ({dx:+.4f}, {dy:+.4f}) um apart, not within the {grid} um grid")
+        (area_a, ax, ay), (area_b, bx, by) = found[net_a], found[net_b]
+        (cax, cay), (cbx, cby) = centroid(found[net_a]), centroid(found[net_b])
+        summary = (f"centroids of {net_a} and {net_b} at {um_pair(view, cax, cay)} and "
+                   f"{um_pair(view, cbx, cby)} um are {nm_pair(view, cax - cbx, cay - cby)} nm apart")
+
+        # Compare exactly, each first moment times the other device's area. On the kit's
+        # grid the centroids of a common-centroid pair coincide, and one of n fingers moved
+        # one grid step moves its device's centroid by only 1/n of a step.
+        if ax * area_b != bx * area_a or ay * area_b != by * area_a:
+            problems.append(f"{summary} where they must coincide")
+        if area_a != area_b:
+            problems.append(f"gate areas of {net_a} and {net_b} differ, {um2(view, area_a)} and "
+                            f"{um2(view, area_b)} um2")
+    problems += unlike(view, gates, net_a, net_b)
 
     rows = rows_of(view, gates)
     for number, row in enumerate(rows, 1):
@@ -57,38 +70,100 @@ def judge(kit, view, net_a, net_b, dummy):
                                 f"{view.where(gate.bbox())} is on {on or 'no net of the pair'}, not {dummy}")
     if problems:
         return False, "; ".join(problems)
-    return True, f"{where}, within the {kit.tech.grid} um grid; {len(rows)} row(s) with {dummy} dummies at both ends"
+    mine = [gate for gate, on in gates if on == net_a]
+    return True, (f"{summary}, gate areas equal at {um2(view, area_a)} um2, {len(mine)} gates of "
+                  f"{size_text(view, size_of(mine[0]))} on each of {net_a} and {net_b}; "
+                  f"{len(rows)} row(s) with {dummy} dummies at both ends")
+
+
+def unlike(view, gates, net_a, net_b):
+    """What keeps the gates of the pair from matching one for one: unequal counts, or a gate
+    whose size (its extent in x by y) differs from that of most gates of the pair."""
+    paired = [(gate, on) for gate, on in gates if on in (net_a, net_b)]
+    problems = []
+    counts = Counter(on for _gate, on in paired)
+    if counts[net_a] != counts[net_b]:
+        problems.append(f"{net_a} and {net_b} have {counts[net_a]} and {counts[net_b]} gates")
+    sizes = Counter(size_of(gate) for gate, _on in paired)
+    if len(sizes) < 2:
+        return problems
+    (usual, most), (_next, second) = sizes.most_common(2)
+    if most == second:
+        listing = ", ".join(f"the {on} gate at {view.where(gate.bbox())} is {size_text(view, size_of(gate))}"
+                            for gate, on in paired)
+        return problems + [f"the gates of {net_a} and {net_b} come in {len(sizes)} sizes, none of them "
+                           f"shared by most gates ({listing})"]
+    for gate, on in paired:
+        if size_of(gate) != usual:
+            problems.append(f"the {on} gate at {view.where(gate.bbox())} is {size_text(view, size_of(gate))}, "
+                            f"where {most} gates of {net_a} and {net_b} are {size_text(view, usual)}")
+    return problems
+
+
+def size_of(gate):
+    """A gate's extent in x and in y, in database units."""
+    box = gate.bbox()
+    return box.width(), box.height()
+
+
+def size_text(view, size):
+    return f"{view.um(size[0]):g} by {view.um(size[1]):g} um"
+
+
+def um_pair(view, x, y):
+    """An exact (x, y) in database units as um, to a hundredth of a nanometre."""
+    return f"({view.um(float(x)):.5f}, {view.um(float(y)):.5f})"
+
+
+def nm_pair(view, x, y):
+    """An exact (dx, dy) in database units as nm, never rounded to zero."""
+    unit = Fraction(repr(view.layout.dbu)) * 1000
+    return f"({float(x * unit):+g}, {float(y * unit):+g})"
+
+
+def um2(view, area):
+    """Twice an area in database units as um2."""
+    return f"{float(area) / 2 * view.layout.dbu ** 2:.6f}"
 
 
 def rows_of(view, gates):
     """The (gate, net) pairs of each diffusion region outside pimplant, left to right
     (devices are drawn with their fingers side by side in x); rows from the bottom up."""
     rows = []
-    diffusion = view.region("diffusion") - view.region("pimplant")
+    diffusion = coherent(view.region("diffusion") - view.region("pimplant"))
     for region in sorted(diffusion.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         inside = db.Region(region)
         row = [(gate, on) for gate, on in gates if not inside.interacting(db.Region(gate)).is_empty()]
         if row:
-            rows.append(sorted(row, key=lambda pair: centroid(db.Region(pair[0]))[0]))
+            rows.append(sorted(row, key=lambda pair: centroid(moments_of([pair[0]]))[0]))
     return rows
 
 
-def centroid(region):
-    """Area centroid (x, y) in database units of a region's polygons, holes taken out."""
-    area = mx = my = 0.0
-    for polygon in region.each():
-        outlines = [(1, list(polygon.each_point_hull()))]
-        outlines += [(-1, list(polygon.each_point_hole(h))) for h in range(polygon.holes())]
-        for sign, points in outlines:
+def moments_of(polygons):
+    """Twice the area and six times the first moments (x, y) of `polygons`, holes taken out,
+    as integers in database units."""
+    area = mx = my = 0
+    for polygon in polygons:
+        outlines = [list(polygon.each_point_hull())]
+        outlines += [list(polygon.each_point_hole(h)) for h in range(polygon.holes())]
+        for number, points in enumerate(outlines):
+            sign = 1 if number == 0 else -1
             a, x, y = moments(points)
             area += sign * a
             mx += sign * x
             my += sign * y
-    return mx / area, my / area
+    return area, mx, my
+
+
+def centroid(sums):
+    """The exact centroid (x, y) in database units, from the sums moments_of gives."""
+    area, mx, my = sums
+    return Fraction(mx, 3 * area), Fraction(my, 3 * area)
 
 
 def moments(points):
-    """Area and first moments of one closed outline (shoelace), whatever its orientation."""
+    """Twice the area and six times the first moments of one closed outline (shoelace),
+    whatever its orientation, as integers."""
     a = mx = my = 0
     for p, q in zip(points, points[1:] + points[:1]):
         cross = p.x * q.y - q.x * p.y
@@ -96,4 +171,4 @@ def moments(points):
         mx += (p.x + q.x) * cross
         my += (p.y + q.y) * cross
     sign = 1 if a >= 0 else -1
-    return sign * a / 2, sign * mx / 6, sign * my / 6
+    return sign * a, sign * mx, sign * my
