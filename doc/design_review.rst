@@ -336,6 +336,126 @@ their fixes, and the comparator schematic is built to them.
      - Moved to 0.75 V and 1.20 V with the kit files.
      - the kit files, read by every bench; "Design decisions ahead of the build"
 
+Review of the check and naming change
+-------------------------------------
+
+The issue on checks and loader limits changes the plan in six places. The centroid
+check asks for exact coincidence and equal gate areas where the plan says within the
+kit's grid. Each built cell is named CELL_KIT_TAG, TAG the first six hex digits of the
+SHA-1 of the sizes it is drawn from. The checks read a named cell out of a bigger
+layout. Pieces that touch only at a corner are not one ring. The loader takes the
+ring's least opening from the kit's rules, and the views are moved into build/KIT only
+once every cell has built. One fresh reviewer read the requirements and the plan with
+this change and nothing else of the project, and built its cases with klayout.db,
+ngspice and netgen in a scratch folder. Its ten findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A tolerance of half a database unit misses one finger moved one grid step
+       once a device has ten or more fingers (0.5 nm at 10, 0.31 nm at 16), and on
+       a layout whose database unit is its grid a two-finger move passes at exactly
+       half a unit.
+     - serious
+     - The centroid check compares exactly, each device's first moment times the
+       other's gate area, in whole numbers. The gate areas must be equal too.
+     - tests/test_checks.py, one of sixteen fingers moved one grid step in x, y and
+       diagonally, two fingers on a unit as large as the grid, a quarter unit apart
+   * - K2
+     - Flattening a whole top cell mixes the gates of every primitive in it. A
+       diffpair with one A finger moved +5 nm beside one moved −5 nm comes out
+       exact, and a clean mirror beside a clean diffpair comes out neither equal
+       nor 1:k.
+     - serious
+     - The checks read the named cell wherever it sits in the file, copy it alone
+       and flatten the copy. The comparator's rings are checked round each placed
+       primitive once its layout is drawn.
+     - tests/test_checks.py, each pair of an assembly read alone and opposite moves
+       side by side each failing; the deleted-ring fault with the comparator layout
+       (pending, shuttra:fault:ring_deleted)
+   * - K3
+     - Only the top cell carries the tag, so two sizes whose builders leave child
+       cells of one name merge those children when read into one layout, and a
+       gate area doubles without a warning.
+     - serious
+     - Every builder leaves one flat cell and nothing else, so no child name can
+       collide. Reading a file of another database unit into a layout rescales what
+       it holds, which matters once the comparator layout places primitives.
+     - tests/test_views.py, two sizes of one primitive sit in one layout, each
+       build holding its top cell alone; the database unit with the comparator
+       layout (pending, shuttra:cell:comparator)
+   * - K4
+     - The plan gives the crosspair the ports A B S B. ngspice binds the drain B
+       to the first B and leaves the bulk open, and netgen reports a duplicate pin.
+     - serious
+     - The crosspair's drains are named DA and DB, as the diffpair's are, so its
+       ports are DA DB S B.
+     - the crosspair's schematic and view tests, with unique ports on every cell
+       (pending, shuttra:cell:crosspair)
+   * - K5
+     - The least ring opening taken from the spacing rules alone undersizes the
+       implant and metal holes, which reach past the tap, and leaves out what the
+       ring holds. Floating-point steps refuse good values (0.29 / 0.005 is
+       57.99999999999999).
+     - serious
+     - Each layer the loop draws counts its own space plus twice its reach past the
+       tap, with SG13G2's enclosed-area rules as well (F20). A ring round devices
+       keeps its distance by the kit's keep-out rules, as before. Grid steps are
+       compared with a tolerance.
+     - tests/test_kit.py, each ring layer out of its hole; least cases of
+       tests/cases/kit_cases.yaml on both kits; signoff drc at the least opening
+       (closing note of the issue)
+   * - K6
+     - A staging folder that leaves build/KIT alone on failure keeps the last good
+       views there for a direct signoff run to judge, and moving files in one by
+       one leaves old tags beside new ones.
+     - serious
+     - A failed build removes the views in build/KIT. A good one replaces the gds,
+       spice and benches folders whole.
+     - tests/test_views.py, a failed build and a kit that does not load leave no
+       views, a build holds exactly the kit's cells
+   * - K7
+     - A SHA-1 over the YAML entry as written gives three tags for one size (2
+       against 2.0, keys reordered), and splitting a name at its first underscore
+       maps ptap_ring to ptap.
+     - minor
+     - Numbers are hashed as floats with sorted keys, and the name is read back
+       from its end. A collision of six hex digits is not detected. Each kit builds
+       one size of each primitive today, and the comparator layout, which places
+       several, must refuse two cells of one name.
+     - tests/test_views.py, the tag in any process and with 4 for 4.0, each built
+       name mapped back to its primitive; the collision with the comparator layout
+       (pending, shuttra:cell:comparator)
+   * - K8
+     - A fault made through the YAML would now be refused by the loader before DRC
+       runs, and a fault that changes a size changes its cell's name.
+     - minor
+     - None needed. Our four faults patch code or the comparator template, whose
+       name carries no tag, and each copy builds the names its configuration
+       lists.
+     - the four faults of both signoff configurations, run in CI
+   * - K9
+     - ABAB repeated along one row never puts the centroids on one place, so the
+       plan's table offers a pattern the loader refuses.
+     - minor
+     - Known. ABAB needs a second, mirrored row, which is not drawn yet.
+     - tests/cases/kit_cases.yaml, ABAB refused (pending,
+       shuttra:layout:diffpair_rows)
+   * - K10
+     - One A finger 10 nm wider and another 10 nm narrower, placed symmetrically,
+       keep both the gate area and the centroid.
+     - minor
+     - Every gate of the pair has one size, and A and B have as many gates.
+     - tests/test_checks.py, wider and narrower fingers, one finger one grid step
+       longer, unequal gate counts
+
 Found while building
 --------------------
 
@@ -456,9 +576,10 @@ Found while building
        both kits (Act.b, pSD.b and pSD.l on SG13G2, difftap.3, li.3 and psdm.1 on
        SKY130).
      - minor
-     - Not mended here. The issue on checks and loader limits asks for the least
-       opening from the kit's rules.
-     - tests/test_kit.py, a listed miss until that issue is done
+     - The loader takes the least opening from the kit's rules for every layer the
+       loop draws round its hole (as K5).
+     - tests/test_kit.py, each ring layer out of its hole, and the least cases of
+       tests/cases/kit_cases.yaml
    * - F14
      - The SKY130 schematics wrote sizes with a unit, w=2u, where the kit's models
        run under a micron scale, so a simulation would have drawn devices a
@@ -502,3 +623,20 @@ Found while building
      - Not mended here. The delay meets its limit at every corner, with 32 ps left
        at ss_cold, and the sizing issue takes the latch balance.
      - tests/test_second_checks.py, a listed miss on SG13G2
+   * - F19
+     - klayout's LayoutToNetlist joins two shapes that touch only at a corner
+       point, so ring metal that met its label's metal at one corner still read
+       "reaching label B".
+     - minor
+     - The checks build their nets themselves. Pieces of one layer join where they
+       overlap or share an edge, and two layers join where their pieces share area.
+     - tests/test_checks.py, ring metal touching its label at a corner fails
+   * - F20
+     - SG13G2's deck also bounds the area enclosed by the ring's active and pSD
+       (Act.e and pSD.l), so a ring whose sides each keep their spacing can still
+       fail. A 0.37 by 0.37 µm opening fails both rules.
+     - minor
+     - The loader checks the opening's area as well as each side. The least square
+       opening is 0.56 µm on SG13G2, set by pSD.l.
+     - tests/cases/kit_cases.yaml, the least square opening accepted and one grid
+       step under refused

@@ -34,7 +34,7 @@ def verdict(kit, path, check):
 
 def judged(kit, path, name):
     """The centroid check's result on the cell `name`, wherever it sits in the GDS at `path`."""
-    ok, text = centroid.judge(kit, layout.read(kit.tech, path, name), *PAIR)
+    ok, text = centroid.judge(layout.read(kit.tech, path, name), *PAIR)
     return Result(ok, centroid.NAME, name, "GA/GB", text)
 
 

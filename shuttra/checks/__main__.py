@@ -26,8 +26,8 @@ def run(kit, gds):
                 results += check.check(kit, view)
             except Exception as error:
                 text = f"the check raised {type(error).__name__}: {error}"
-                failed = [Result(False, check.NAME, cell, item, text) for item in check.items(kit, cell)]
-                results += failed or [Result(False, check.NAME, cell, "check", text)]
+                failed = [Result(False, check.NAME, name, item, text) for item in check.items(kit, cell)]
+                results += failed or [Result(False, check.NAME, name, "check", text)]
     if not results:
         results.append(Result(False, "checks", kit.name, "kit", "no ring or matched pair to check"))
     return results

@@ -23,11 +23,11 @@ def check(kit, view):
     cell = primitives.primitive_of(view.name)
     if cell not in primitives.MATCHED:
         return []
-    ok, text = judge(kit, view, *primitives.MATCHED[cell])
+    ok, text = judge(view, *primitives.MATCHED[cell])
     return [Result(ok, NAME, view.name, pair_name(cell), text)]
 
 
-def judge(kit, view, net_a, net_b, dummy):
+def judge(view, net_a, net_b, dummy):
     if view.gates.is_empty():
         return False, "no gates (poly over diffusion outside pimplant) in the cell"
     problems = []

@@ -12,8 +12,8 @@ schematic on both kits, measured by signoff at every corner with its op, offset,
 delay and decide benches. Everything else of the plan stands in signoff/pending with
 its reason.
 
-So today each kit's signoff run ends in `SIGNOFF OPEN` with every open item on
-signoff/pending, and that is the expected result.
+Today each kit's signoff run is expected to end in `SIGNOFF OPEN`, with every open
+item on signoff/pending. Only `SIGNOFF PASS` is signed off.
 
 ## Running
 
@@ -106,6 +106,26 @@ The loader refuses sizes that the drawing cannot keep legal, naming the file and
   diffpair's ring taps both of its ends.
 - The diffpair's pattern, repeated along the row, puts both devices' centroids on
   one place, and its ring type holds its device type (ptap for nmos).
+- A ring's opening keeps the kit's spacing across its hole on every layer the loop
+  draws, each counted with its reach past the tap, and on SG13G2 the enclosed-area
+  rules of active and pSD too. The least opening is 0.37 um a side and 0.56 um
+  square on SG13G2, and 0.63 um on SKY130.
+- The specification's limits, supplies and temperatures equal the locked limits,
+  row by row and corner by corner.
+
+Each built cell is named after its primitive, its kit and a tag of the sizes it is
+drawn from (the first six hex digits of the SHA-1 of those sizes), so two sizes of one
+primitive can sit in one layout. The top cell, the schematic's subcircuit and the
+files in build/KIT carry that name, and the signoff configurations list it. The ports
+keep the names of the table above.
+
+The ring check finds one closed tap loop round every gate, with its metal1 strap
+closed round the same hole, every cut layer between them present, and the strap on
+the net of the ring's label. Pieces that touch only at a corner are not joined. The
+centroid check requires the gate-area centroids of the pair to coincide exactly and
+their gate areas to be equal, every gate of the pair to have one size, and a dummy at
+both ends of every row. Both checks read the named cell wherever it sits in a GDS
+file, and flatten a copy of it alone.
 
 The topology check holds each cell's schematic on one kit equal to its twin's on the
 other as a graph of n and p devices, with parallel fingers merged and shorted dummies
@@ -160,6 +180,5 @@ while the fault stands and fails once it is mended, until the mark is taken off.
 
 | Test | Fault |
 |---|---|
-| tests/test_kit.py::test_ring_at_the_least_inside_keeps_its_spacing | the least ring inside the loader accepts (0.15 um) breaks the tap spacing across it on both kits |
 | tests/test_second_checks.py::test_delay_follows_the_latch_time_constant[sg13g2] | the SG13G2 latch nodes hover near 0.57 V for about 150 ps at tt before they part, which the hand delay leaves out, so the delay reads 2.1 times the hand figure |
 
