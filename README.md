@@ -116,8 +116,10 @@ The loader refuses sizes that the drawing cannot keep legal, naming the file and
 Each built cell is named after its primitive, its kit and a tag of the sizes it is
 drawn from (the first six hex digits of the SHA-1 of those sizes), so two sizes of one
 primitive can sit in one layout. The top cell, the schematic's subcircuit and the
-files in build/KIT carry that name, and the signoff configurations list it. The ports
-keep the names of the table above.
+files in build/KIT carry that name, and the signoff configurations list it, so a
+change of size in a kit file goes with the new name in that kit's configuration
+(tests/test_views.py holds the two equal). The ports keep the names of the table
+above.
 
 The ring check finds one closed tap loop round every gate, with its metal1 strap
 closed round the same hole, every cut layer between them present, and the strap on
