@@ -47,6 +47,13 @@ target that reads a kit stops at once when PDK_ROOT is not set.
 - Python 3.11 or newer with venv. `make` installs klayout, PyYAML, Jinja2, networkx
   and pytest from PyPI into .venv.
 
+The SG13G2 PCell library prints "Python package 'psutil' not found!" once for each
+module it loads. It asks psutil only for the names of the processes above it, to
+learn whether it runs inside KLayout, and no build of ours does. We import nothing
+from psutil and do not install it. The four SG13G2 cells built with and without
+psutil by `python -m shuttra.views` came out equal layer by layer (an XOR of each
+layer left no polygon).
+
 signoff runs LVS with Magic and netgen on both kits. The plan also names KLayout
 LVS for SG13G2, but we write no second runner for a check that signoff makes, so
 netgen stands for both kits. `make check` also calls `signoff extract` for the
