@@ -53,6 +53,9 @@ CONNECTIONS = [
 
 PINS = {"metal1": ("Metal1.pin", "Metal1.text"), "metal2": ("Metal2.pin", "Metal2.text")}
 
+# Routing layers by role, as the kit's technology LEF names them
+LEF_LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
+
 # RULES
 # Generic names used by the primitives, each taken from the kit deck's own rule value.
 RULE_NAMES = {
@@ -127,6 +130,7 @@ class Technology(TechnologyBase):
     marks = PCELL_MARK_LAYERS
     connections = CONNECTIONS
     pins = PINS
+    lef_layers = LEF_LAYERS
     devices = DEVICES
     fingers_parameter = FINGERS_PARAMETER
     size_unit = SIZE_UNIT

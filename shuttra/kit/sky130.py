@@ -60,6 +60,9 @@ CONNECTIONS = [
 
 PINS = {"metal1": ("met1.pin", "met1.label"), "metal2": ("met2.pin", "met2.label")}
 
+# Routing layers by role, as the kit's technology LEF names them
+LEF_LAYERS = {"local": "li1", "metal1": "met1", "metal2": "met2"}
+
 # RULES
 # The kit's periphery rules under their own names, in um. tests/test_sky130_rules.py
 # holds each value to the kit's KLayout deck or Magic technology where either states it.
@@ -159,6 +162,7 @@ class Technology(TechnologyBase):
     roles = ROLES
     connections = CONNECTIONS
     pins = PINS
+    lef_layers = LEF_LAYERS
     devices = DEVICES
     fingers_parameter = FINGERS_PARAMETER
     size_unit = SIZE_UNIT

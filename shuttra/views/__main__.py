@@ -6,10 +6,10 @@ from pathlib import Path
 from shuttra import primitives
 from shuttra.bench import decks
 from shuttra.kit import KITS, KitError, load
-from shuttra.views import spice
+from shuttra.views import lef, spice
 
 # Folders of build/KIT that a views build writes
-FOLDERS = ["gds", "spice", "benches"]
+FOLDERS = ["gds", "spice", "lef", "benches"]
 
 
 def main(argv=None):
@@ -55,6 +55,7 @@ def write(kit, out):
         layout, top = primitives.build(kit, cell)
         layout.write(str(out / "gds" / f"{top.name}.gds"))
         (out / "spice" / f"{top.name}.spice").write_text(spice.render(kit, cell))
+        (out / "lef" / f"{top.name}.lef").write_text(lef.render(kit, layout, top))
         area = top.dbbox().width() * top.dbbox().height()
         print(f"{top.name}: {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um, {area:.2f} um2")
 
