@@ -24,7 +24,7 @@ def metal(kit, layout, top):
 
 
 def pins(kit, layout, top, drawn):
-    """Each labelled net's metal, {net: {role: region}}: every piece of metal a label of that net sits on."""
+    """The metal of each labelled net by role, every piece that one of its labels sits on."""
     found = {}
     for role, (_pin, note) in kit.tech.pins.items():
         for text in db.Texts(top.begin_shapes_rec(kit.tech.layer(layout, note))).each():
@@ -43,23 +43,29 @@ def pins(kit, layout, top, drawn):
 
 def uses(kit, cell):
     """The USE of each net that is not a signal."""
-    uses = dict(SUPPLIES)
+    found = dict(SUPPLIES)
     primitive = primitives.primitive_of(cell)
     for ring, net in primitives.rings_required(kit).get(primitive, []):
         if primitives.RING_DEVICES.get(ring) in BULKS:
-            uses[net] = BULKS[primitives.RING_DEVICES[ring]]
-    return uses
+            found[net] = BULKS[primitives.RING_DEVICES[ring]]
+    return found
 
 
-def rectangles(region, dbu):
-    """The RECT lines of `region` broken into rectangles, left to right and bottom to top."""
-    pieces = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
-    boxes = [polygon.bbox() for polygon in pieces.each()]
-    boxes.sort(key=lambda box: (box.bottom, box.left, box.top, box.right))
+def microns(values, dbu):
+    """Database units as um with three decimals, which our 1 nm database unit keeps exact."""
+    return " ".join(f"{value * dbu:.3f}" for value in values)
+
+
+def rectangles(region, layout, cell, role):
+    """The RECT lines of `region` broken into rectangles, bottom to top and then left to right."""
+    pieces = list(region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
     lines = []
-    for box in boxes:
-        corners = box.to_dtype(dbu)
-        lines.append(f"        RECT {corners.left:.3f} {corners.bottom:.3f} {corners.right:.3f} {corners.top:.3f} ;")
+    for piece in sorted(pieces, key=lambda piece: (piece.bbox().bottom, piece.bbox().left)):
+        box = piece.bbox()
+        corners = microns((box.left, box.bottom, box.right, box.top), layout.dbu)
+        if not piece.is_box():
+            raise LefError(f"{cell}: the {role} piece within {corners} um is no rectangle, so no RECT gives it")
+        lines.append(f"        RECT {corners} ;")
     return lines
 
 
@@ -67,7 +73,7 @@ def render(kit, layout, top):
     """The LEF text of the cell `top`, in the cell's own coordinates with ORIGIN bringing its box to 0 0."""
     drawn = metal(kit, layout, top)
     nets = pins(kit, layout, top, drawn)
-    box = top.dbbox()
+    box = top.bbox()
     use = uses(kit, top.name)
     lines = [
         "VERSION 5.8 ;",
@@ -76,8 +82,8 @@ def render(kit, layout, top):
         f"MACRO {top.name}",
         "  CLASS BLOCK ;",
         f"  FOREIGN {top.name} ;",
-        f"  ORIGIN {-box.left:.3f} {-box.bottom:.3f} ;",
-        f"  SIZE {box.width():.3f} BY {box.height():.3f} ;",
+        f"  ORIGIN {microns((-box.left, -box.bottom), layout.dbu)} ;",
+        f"  SIZE {microns((box.width(),), layout.dbu)} BY {microns((box.height(),), layout.dbu)} ;",
     ]
 
     # PINS
@@ -86,7 +92,7 @@ def render(kit, layout, top):
         lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use.get(net, 'SIGNAL')} ;", "    PORT"]
         for role, region in nets[net].items():
             lines.append(f"      LAYER {kit.tech.lef_layers[role]} ;")
-            lines += rectangles(region, layout.dbu)
+            lines += rectangles(region, layout, top.name, role)
             covered[role] += region
         lines += ["    END", f"  END {net}"]
 
@@ -96,7 +102,7 @@ def render(kit, layout, top):
         rest = region - covered[role]
         if not rest.is_empty():
             obstructions.append(f"      LAYER {kit.tech.lef_layers[role]} ;")
-            obstructions += rectangles(rest, layout.dbu)
+            obstructions += rectangles(rest, layout, top.name, role)
     if obstructions:
         lines += ["  OBS"] + obstructions + ["  END"]
 
