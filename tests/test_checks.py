@@ -66,13 +66,14 @@ def test_grid_is_one_step(kit):
 
 # CLEAN CELLS
 
-@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring", "crosspair_nmos", "crosspair_pmos"])
 def test_built_cell_passes_the_ring_check(kit, tmp_path, cell):
     passes(verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring))
 
 
-def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
-    result = verdict(kit, layouts.clean(kit, tmp_path / "diffpair.gds"), centroid)
+@pytest.mark.parametrize("cell", ["diffpair", "crosspair_nmos", "crosspair_pmos"])
+def test_built_pair_passes_the_centroid_check(kit, tmp_path, cell):
+    result = verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), centroid)
     passes(result)
     assert apart(0, 0) in result.text
 
@@ -196,6 +197,14 @@ def test_ring_metal_touching_its_label_at_a_corner_fails(kit, tmp_path):
 def test_centroids_one_grid_step_apart_fail(kit, tmp_path, dx, dy):
     path = layouts.gates_moved(kit, tmp_path / "diffpair.gds", "GA", dx, dy)
     fails(verdict(kit, path, centroid), apart(dx, dy))
+
+
+# Device A of the crosspair has its gates on DB, and device B on DA
+@pytest.mark.parametrize("dx, dy", [(-STEP, 0), (STEP, 0), (0, STEP), (0, -STEP)])
+@pytest.mark.parametrize("net, sign", [("DB", 1), ("DA", -1)], ids=["A moved", "B moved"])
+def test_pmos_crosspair_centroids_one_grid_step_apart_fail(kit, tmp_path, net, sign, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / "crosspair_pmos.gds", net, dx, dy, name="crosspair_pmos")
+    fails(verdict(kit, path, centroid), apart(sign * dx, sign * dy), "must coincide")
 
 
 # One finger of the four on a net moves that net's centroid a quarter as far
@@ -407,7 +416,9 @@ def test_command_passes_the_clean_cells(kit, build):
     found = [line.split()[:3] for line in layout_lines(out)]
     built = names(kit)
     assert found == [["PASS", "ring", built["diffpair"]], ["PASS", "centroid", built["diffpair"]],
-                     ["PASS", "ring", built["ptap_ring"]]], out
+                     ["PASS", "ring", built["ptap_ring"]],
+                     ["PASS", "ring", built["crosspair_nmos"]], ["PASS", "centroid", built["crosspair_nmos"]],
+                     ["PASS", "ring", built["crosspair_pmos"]], ["PASS", "centroid", built["crosspair_pmos"]]], out
 
 
 def test_command_fails_a_missing_gds(kit, build):
@@ -462,8 +473,8 @@ def test_command_fails_a_missing_folder(kit, tmp_path):
     code, out = command("--kit", kit.name, "--build", tmp_path, "--gds", tmp_path / "absent")
     assert code != 0
     lines = layout_lines(out)
-    assert len(lines) == 5 and all(line.startswith("FAIL") for line in lines), out
-    assert out.count("no such GDS file") == 5, out
+    assert len(lines) == 9 and all(line.startswith("FAIL") for line in lines), out
+    assert out.count("no such GDS file") == 9, out
 
 
 def test_command_fails_a_kit_error():

@@ -29,7 +29,7 @@ def check(kit, view):
 
 def judge(view, net_a, net_b, dummy):
     if view.gates.is_empty():
-        return False, "no gates (poly over diffusion outside pimplant) in the cell"
+        return False, "no gates (poly over diffusion) in the cell"
     problems = []
     gates = []
     for gate in view.gates.each():
@@ -127,10 +127,10 @@ def um2(view, area):
 
 
 def rows_of(view, gates):
-    """The (gate, net) pairs of each diffusion region outside pimplant, left to right
-    (devices are drawn with their fingers side by side in x); rows from the bottom up."""
+    """The (gate, net) pairs of each diffusion region, left to right (devices are drawn with
+    their fingers side by side in x); rows from the bottom up."""
     rows = []
-    diffusion = coherent(view.region("diffusion") - view.region("pimplant"))
+    diffusion = coherent(view.region("diffusion"))
     for region in sorted(diffusion.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         inside = db.Region(region)
         row = [(gate, on) for gate, on in gates if not inside.interacting(db.Region(gate)).is_empty()]

@@ -59,8 +59,8 @@ class View:
 
     @cached_property
     def gates(self):
-        """Device gates: poly over diffusion outside the p implant (a tap's diffusion is under it)."""
-        return coherent((self.region("poly") & self.region("diffusion")) - self.region("pimplant"))
+        """Device gates of either type: poly over diffusion. No poly crosses a tap."""
+        return coherent(self.region("poly") & self.region("diffusion"))
 
     @cached_property
     def nets(self):

@@ -3,24 +3,28 @@ import json
 import re
 
 from shuttra.kit.geometry import um
-from shuttra.primitives import device, diffpair, patterns, rings
+from shuttra.primitives import crosspair, device, diffpair, patterns, rings
 
 PARAMETERS = {
     "diffpair": {"device", "finger_width", "length", "fingers", "pattern", "dummies", "ring"},
     "ptap_ring": {"tap_width", "inner_width", "inner_height"},
     "nmos_device": {"finger_width", "length", "fingers"},
     "pmos_device": {"finger_width", "length", "fingers"},
+    "crosspair_nmos": {"finger_width", "length", "fingers", "pattern", "dummies", "ring"},
+    "crosspair_pmos": {"finger_width", "length", "fingers", "pattern", "dummies", "ring"},
 }
 BUILDERS = {
     "diffpair": diffpair.build,
     "ptap_ring": rings.build_ptap_ring,
     "nmos_device": device.build,
     "pmos_device": device.build,
+    "crosspair_nmos": crosspair.build,
+    "crosspair_pmos": crosspair.build,
 }
-RINGS = {"ptap": "ptap_ring"}
+RINGS = {"ptap": "ptap_ring", "nwell": "nwell_ring"}
 
 # Device kind each ring type can hold
-RING_DEVICES = {"ptap": "nmos"}
+RING_DEVICES = {"ptap": "nmos", "nwell": "pmos"}
 
 # We keep this much of the kit's latch-up distance for the gap between a finger and its
 # tap, since the kits measure from different edges of the tap
@@ -31,6 +35,8 @@ STRAPS = {
     "diffpair": "the three metal2 straps DA, S and DB over the diffusion",
     "nmos_device": "the two metal2 straps D and S over the diffusion",
     "pmos_device": "the two metal2 straps D and S over the diffusion",
+    "crosspair_nmos": "the three metal2 straps DA, S and DB over the diffusion",
+    "crosspair_pmos": "the three metal2 straps DA, S and DB over the diffusion",
 }
 
 
@@ -39,20 +45,21 @@ def validate(reader, cell, params, tech):
     reader.mapping(params, key, PARAMETERS[cell])
     grid = tech.grid
     r = tech.rules
-    if cell == "diffpair":
-        sizes = tech.devices.get(params["device"]) if isinstance(params["device"], str) else None
+    if cell == "diffpair" or cell in crosspair.CELLS:
+        kind = crosspair.CELLS.get(cell) or params["device"]
+        sizes = tech.devices.get(kind) if isinstance(kind, str) else None
         if sizes is None:
-            reader.text(params["device"], f"{key}.device", tech.devices)
+            reader.text(kind, f"{key}.device", tech.devices)
         reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
         least, reason = least_finger(sizes, diffpair.least_finger_width(tech), STRAPS[cell])
         width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid,
                               tech.finger_width_problem, reason)
         ring = reader.text(params["ring"], f"{key}.ring", RINGS)
-        if RING_DEVICES[ring] != params["device"]:
-            reader.fail(f"{key}.ring", f"a {ring} ring holds {RING_DEVICES[ring]} devices, not {params['device']}")
+        if RING_DEVICES[ring] != kind:
+            reader.fail(f"{key}.ring", f"a {ring} ring holds {RING_DEVICES[ring]} devices, not {kind}")
 
         # The ring taps both ends of every finger
-        greatest(reader, f"{key}.finger_width", width, 2 * latchup_reach(tech, params["device"]))
+        greatest(reader, f"{key}.finger_width", width, 2 * latchup_reach(tech, kind))
         fingers = reader.integer(params["fingers"], f"{key}.fingers", 2)
         problem = patterns.problem(params["pattern"], fingers)
         if problem:
@@ -117,6 +124,8 @@ BORROWED = {
     "diffpair": {"ptap_ring": ["tap_width"]},
     "nmos_device": {"ptap_ring": ["tap_width"]},
     "pmos_device": {"ptap_ring": ["tap_width"]},
+    "crosspair_nmos": {"ptap_ring": ["tap_width"]},
+    "crosspair_pmos": {"ptap_ring": ["tap_width"]},
 }
 
 TAG_DIGITS = 6
@@ -164,7 +173,11 @@ def primitive_of(name):
 RING_NETS = {"ptap_ring": ("ptap", "VSS")}
 
 # Gate nets of the two matched devices and of the dummies, for the centroid check
-MATCHED = {"diffpair": ("GA", "GB", "B")}
+MATCHED = {
+    "diffpair": ("GA", "GB", "B"),
+    "crosspair_nmos": ("DB", "DA", "B"),
+    "crosspair_pmos": ("DB", "DA", "B"),
+}
 
 
 def rings_required(kit):

@@ -1,7 +1,24 @@
+from dataclasses import dataclass
+
 from shuttra.kit.geometry import box, snap, um
 from shuttra.primitives import patterns, rings
 
+# Metal2 tracks over the diffusion, top to bottom
 TRACKS = ["DA", "S", "DB"]
+
+# Tap kind of each ring type
+TAP_KINDS = {"ptap": "p", "nwell": "n"}
+
+
+@dataclass
+class Pair:
+    """A drawn row of a matched pair: the row, the metal1 gate straps GA and GB, the metal2
+    tracks by net and the metal1 landings of the dummy gates."""
+
+    row: object
+    straps: dict
+    tracks: dict
+    dummies: list
 
 
 def track_height(tech):
@@ -27,10 +44,13 @@ def nets(pattern, fingers, dummies):
     return gates, strips
 
 
-def build(kit, params, layout, cell):
+def draw_row(kit, cell, device, params, order):
+    """The pair's row of `device` with its gate contacts, GA above the row and GB below, and
+    its metal2 tracks in `order` from the top down."""
     tech = kit.tech
+    layout = cell.layout()
     gates_net, strips_net = nets(params["pattern"], params["fingers"], params["dummies"])
-    row = tech.device_row(cell, params["device"], params["finger_width"], params["length"], len(gates_net))
+    row = tech.device_row(cell, device, params["finger_width"], params["length"], len(gates_net))
     bottom, top = row.diffusion.bottom, row.diffusion.top
 
     # GATE CONTACTS
@@ -55,7 +75,7 @@ def build(kit, params, layout, cell):
     height = track_height(tech)
     spread = (top - bottom - 3 * height) // 2
     tracks = {}
-    for i, net in enumerate(TRACKS):
+    for i, net in enumerate(order):
         y1 = top - i * (height + spread)
         tracks[net] = box(row.strips[0][0], snap(y1 - height), row.strips[-1][1], snap(y1))
     metal2 = tech.layer(layout, "metal2")
@@ -64,20 +84,35 @@ def build(kit, params, layout, cell):
     for (left, right), net in zip(row.strips, strips_net):
         track = tracks[net]
         tech.via1(cell, snap((left + right) // 2), snap(track.center().y))
+    return Pair(row, straps, tracks, landings["B"])
 
-    # RING
+
+def draw_ring(kit, cell, pair, ring):
+    """The pair's ring of type `ring` round all that `cell` holds, with each dummy gate tied
+    to the side nearer to it; returns the ring's four sides."""
+    tech = kit.tech
+    kind = TAP_KINDS[ring]
     width = um(kit.primitives["ptap_ring"]["tap_width"])
-    inner = rings.clearance(tech, cell, width)
-    sides = rings.draw(tech, cell, inner, width)
-    for spot in landings["B"]:
-        if spot.center().x < row.diffusion.center().x:
+    inner = rings.clearance(tech, cell, width, kind)
+    sides = rings.draw(tech, cell, inner, width, kind)
+    metal1 = tech.layer(cell.layout(), "metal1")
+    middle = pair.row.diffusion.center().x
+    for spot in pair.dummies:
+        if spot.center().x < middle:
             cell.shapes(metal1).insert(box(inner.left - width // 2, spot.bottom, spot.right, spot.top))
         else:
             cell.shapes(metal1).insert(box(spot.left, spot.bottom, inner.right + width // 2, spot.top))
+    return sides
+
+
+def build(kit, params, layout, cell):
+    tech = kit.tech
+    pair = draw_row(kit, cell, params["device"], params, TRACKS)
+    sides = draw_ring(kit, cell, pair, params["ring"])
 
     # PINS
-    for net, track in tracks.items():
+    for net, track in pair.tracks.items():
         tech.label(cell, "metal2", track, net)
-    for net, strap in straps.items():
+    for net, strap in pair.straps.items():
         tech.label(cell, "metal1", strap, net)
     tech.label(cell, "metal1", sides["bottom"], "B")

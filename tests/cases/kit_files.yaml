@@ -23,8 +23,8 @@
 # safe_load alone would keep the second fingers value silently
 - name: duplicate_key
   replace:
-    old: "    fingers: 4\n"
-    new: "    fingers: 4\n    fingers: 8\n"
+    old: "    device: nmos\n"
+    new: "    device: nmos\n    fingers: 8\n"
   names: primitives.diffpair.fingers
   says: duplicate key
 

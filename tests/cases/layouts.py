@@ -56,7 +56,7 @@ def assembly(path, cells):
     return path
 
 
-# EDITS OF THE BUILT DIFFPAIR
+# EDITS OF THE BUILT CELLS
 
 class Drawn:
     """A built cell (flat), with its layers by role as editable regions."""
@@ -64,6 +64,7 @@ class Drawn:
     def __init__(self, kit, cell="diffpair"):
         self.kit = kit
         self.tech = kit.tech
+        self.cell = cell
         self.layout, self.top = primitives.build(kit, cell)
         self.step = um(self.tech.grid)
 
@@ -90,14 +91,16 @@ class Drawn:
         return db.Region(loop), loop.bbox(), db.Polygon(list(loop.each_point_hole(0))).bbox()
 
     def gates(self):
-        """{net: [gate boxes]} in the order the generator drew them, left to right."""
-        params = self.kit.primitives["diffpair"]
-        nets, _strips = diffpair.nets(params["pattern"], params["fingers"], params["dummies"])
-        gates = (self.region("poly") & self.region("diffusion")) - self.region("pimplant")
+        """{gate net: [gate boxes]} of a matched pair in the order the generator drew them,
+        left to right."""
+        params = self.kit.primitives[self.cell]
+        letters, _strips = diffpair.nets(params["pattern"], params["fingers"], params["dummies"])
+        names = dict(zip(("GA", "GB", "B"), primitives.MATCHED[self.cell]))
+        gates = self.region("poly") & self.region("diffusion")
         boxes = sorted((p.bbox() for p in gates.merged().each()), key=lambda b: b.left)
         found = {}
-        for net, gate in zip(nets, boxes):
-            found.setdefault(net, []).append(gate)
+        for letter, gate in zip(letters, boxes):
+            found.setdefault(names[letter], []).append(gate)
         return found
 
     def write(self, path):
@@ -222,9 +225,10 @@ def ring_label_away(kit, path, corner=False):
     return cell.write(path)
 
 
-def gates_moved(kit, path, net, dx=0, dy=0, count=None):
-    """The built diffpair of `kit` with the first `count` gates on `net` moved (see move)."""
-    cell = Drawn(kit)
+def gates_moved(kit, path, net, dx=0, dy=0, count=None, name="diffpair"):
+    """The built matched pair `name` of `kit` with the first `count` gates on `net` moved
+    (see move)."""
+    cell = Drawn(kit, name)
     move(cell, net, dx, dy, count)
     return cell.write(path)
 
