@@ -56,7 +56,7 @@ def validate(reader, cell, params, tech):
                               tech.finger_width_problem, reason)
         ring = reader.text(params["ring"], f"{key}.ring", RINGS)
         if RING_DEVICES[ring] != kind:
-            reader.fail(f"{key}.ring", f"a {ring} ring holds {RING_DEVICES[ring]} devices, not {kind}")
+            reader.fail(f"{key}.ring", f"{ring} rings hold {RING_DEVICES[ring]} devices, not {kind}")
 
         # The ring taps both ends of every finger
         greatest(reader, f"{key}.finger_width", width, 2 * latchup_reach(tech, kind))

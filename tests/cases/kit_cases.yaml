@@ -121,12 +121,124 @@
   names: primitives.pmos_device.dummies
   says: unknown key
 
-# The only ring type is ptap, which holds nmos devices
+# A ptap ring holds nmos devices
 - name: ring_for_other_device
   key: primitives.diffpair.device
   value: pmos
   names: primitives.diffpair.ring
-  says: a ptap ring holds nmos devices, not pmos
+  says: ptap rings hold nmos devices, not pmos
+
+# CROSSPAIRS
+- name: crosspair_missing
+  key: primitives.crosspair_pmos
+  delete: true
+  names: primitives.crosspair_pmos
+  says: missing key
+
+- name: crosspair_nmos_key_missing
+  key: primitives.crosspair_nmos.pattern
+  delete: true
+  names: primitives.crosspair_nmos.pattern
+  says: missing key
+
+- name: crosspair_pmos_key_missing
+  key: primitives.crosspair_pmos.ring
+  delete: true
+  names: primitives.crosspair_pmos.ring
+  says: missing key
+
+# Each flavour fixes its device kind, so a crosspair takes no device key
+- name: crosspair_nmos_device_unknown
+  key: primitives.crosspair_nmos.device
+  value: nmos
+  names: primitives.crosspair_nmos.device
+  says: unknown key
+
+- name: crosspair_pmos_device_unknown
+  key: primitives.crosspair_pmos.device
+  value: pmos
+  names: primitives.crosspair_pmos.device
+  says: unknown key
+
+# An nwell ring holds pmos devices and a ptap ring nmos devices
+- name: crosspair_nmos_in_nwell_ring
+  key: primitives.crosspair_nmos.ring
+  value: nwell
+  names: primitives.crosspair_nmos.ring
+  says: nwell rings hold pmos devices, not nmos
+
+- name: crosspair_pmos_in_ptap_ring
+  key: primitives.crosspair_pmos.ring
+  value: ptap
+  names: primitives.crosspair_pmos.ring
+  says: ptap rings hold nmos devices, not pmos
+
+- name: crosspair_ring_unknown
+  key: primitives.crosspair_pmos.ring
+  value: ntap
+  names: primitives.crosspair_pmos.ring
+  says: "'ntap' is not one of nwell, ptap"
+
+- name: crosspair_pmos_pattern_not_centred
+  key: primitives.crosspair_pmos.pattern
+  value: AABB
+  names: primitives.crosspair_pmos.pattern
+  says: AABB puts the centroid of A 2 units left of that of B, and so does every row that repeats it
+
+- name: crosspair_nmos_pattern_not_centred
+  key: primitives.crosspair_nmos.pattern
+  value: BA
+  names: primitives.crosspair_nmos.pattern
+  says: BA puts the centroid of A 1 unit right of that of B, and so does every row that repeats it
+
+# The crosspair carries the diffpair's three metal2 straps, so its least finger is the diffpair's
+- name: crosspair_nmos_finger_width_below_minimum
+  key: primitives.crosspair_nmos.finger_width
+  names: primitives.crosspair_nmos.finger_width
+  sg13g2:
+    value: 1.285
+    least: 1.29
+    says: 1.285 um is below the minimum of 1.29 um, set by the three metal2 straps DA, S and DB over the diffusion
+  sky130:
+    value: 1.235
+    least: 1.24
+    says: 1.235 um is below the minimum of 1.24 um, set by the three metal2 straps DA, S and DB over the diffusion
+
+- name: crosspair_pmos_finger_width_below_minimum
+  key: primitives.crosspair_pmos.finger_width
+  names: primitives.crosspair_pmos.finger_width
+  sg13g2:
+    value: 1.285
+    least: 1.29
+    says: 1.285 um is below the minimum of 1.29 um, set by the three metal2 straps DA, S and DB over the diffusion
+  sky130:
+    value: 1.235
+    least: 1.24
+    says: 1.235 um is below the minimum of 1.24 um, set by the three metal2 straps DA, S and DB over the diffusion
+
+- name: crosspair_pmos_length_below_minimum
+  key: primitives.crosspair_pmos.length
+  names: primitives.crosspair_pmos.length
+  sg13g2:
+    value: 0.125
+    least: 0.13
+    says: 0.125 um is below the minimum of 0.13 um
+  sky130:
+    value: 0.145
+    least: 0.15
+    says: 0.145 um is below the minimum of 0.15 um
+
+- name: crosspair_fingers_not_split_by_pattern
+  key: primitives.crosspair_pmos.fingers
+  value: 6
+  names: primitives.crosspair_pmos.fingers
+  says: 6 fingers per device cannot be split by ABBA (needs a multiple of 4)
+
+- name: crosspair_dummies_none
+  key: primitives.crosspair_nmos.dummies
+  value: 0
+  names: primitives.crosspair_nmos.dummies
+  says: 0 is below 1
 
 # KIT NAMES
 - name: kit_unknown
