@@ -407,7 +407,9 @@ def test_command_passes_the_clean_cells(kit, build):
     found = [line.split()[:3] for line in layout_lines(out)]
     built = names(kit)
     assert found == [["PASS", "ring", built["diffpair"]], ["PASS", "centroid", built["diffpair"]],
-                     ["PASS", "ring", built["ptap_ring"]]], out
+                     ["PASS", "ring", built["ptap_ring"]],
+                     ["PASS", "ring", built["mirror_nmos"]], ["PASS", "centroid", built["mirror_nmos"]],
+                     ["PASS", "ring", built["mirror_pmos"]], ["PASS", "centroid", built["mirror_pmos"]]], out
 
 
 def test_command_fails_a_missing_gds(kit, build):
@@ -462,8 +464,8 @@ def test_command_fails_a_missing_folder(kit, tmp_path):
     code, out = command("--kit", kit.name, "--build", tmp_path, "--gds", tmp_path / "absent")
     assert code != 0
     lines = layout_lines(out)
-    assert len(lines) == 5 and all(line.startswith("FAIL") for line in lines), out
-    assert out.count("no such GDS file") == 5, out
+    assert len(lines) == 9 and all(line.startswith("FAIL") for line in lines), out
+    assert out.count("no such GDS file") == 9, out
 
 
 def test_command_fails_a_kit_error():

@@ -11,7 +11,7 @@ from shuttra.primitives import rings
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = {"sg13g2": "ihp-sg13g2", "sky130": "sky130"}
-CELLS = {"diffpair", "ptap_ring", "nmos_device", "pmos_device"}
+CELLS = {"diffpair", "ptap_ring", "nmos_device", "pmos_device", "mirror_nmos", "mirror_pmos"}
 CASES = ROOT / "tests" / "cases"
 KEY_CASES = yaml.safe_load((CASES / "kit_cases.yaml").read_text())
 FILE_CASES = yaml.safe_load((CASES / "kit_files.yaml").read_text())

@@ -23,7 +23,8 @@ KITS = {
 }
 
 # Kind of each cell's devices; the ring alone has none
-CELLS = {"diffpair": "nmos", "ptap_ring": None, "nmos_device": "nmos", "pmos_device": "pmos"}
+CELLS = {"diffpair": "nmos", "ptap_ring": None, "nmos_device": "nmos", "pmos_device": "pmos",
+         "mirror_nmos": "nmos", "mirror_pmos": "pmos"}
 
 # Ports of each cell in the plan's order
 PORTS = {
@@ -31,10 +32,12 @@ PORTS = {
     "ptap_ring": ["VSS"],
     "nmos_device": ["D", "G", "S", "VSS"],
     "pmos_device": ["D", "G", "S", "VDD"],
+    "mirror_nmos": ["IN", "OUT", "S", "B"],
+    "mirror_pmos": ["IN", "OUT", "S", "B"],
 }
 
 # Cells that draw their ring or tap with the ptap ring's tap width
-BORROW_TAP_WIDTH = ["diffpair", "nmos_device", "pmos_device"]
+BORROW_TAP_WIDTH = ["diffpair", "nmos_device", "pmos_device", "mirror_nmos", "mirror_pmos"]
 
 
 def build(tmp_path, environment, kit="sg13g2"):

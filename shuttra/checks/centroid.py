@@ -5,7 +5,6 @@ import klayout.db as db
 
 from shuttra import primitives
 from shuttra.checks import Result
-from shuttra.checks.layout import coherent
 
 NAME = "centroid"
 
@@ -15,27 +14,37 @@ def items(kit, cell):
 
 
 def pair_name(cell):
-    a, b, _dummy = primitives.MATCHED[cell]
-    return f"{a}/{b}"
+    pair = primitives.MATCHED[cell]
+    return f"{pair.a}/{pair.b}"
 
 
 def check(kit, view):
     cell = primitives.primitive_of(view.name)
     if cell not in primitives.MATCHED:
         return []
-    ok, text = judge(view, *primitives.MATCHED[cell])
+    pair = primitives.MATCHED[cell]
+    ok, text = judge(view, pair.a, pair.b, pair.dummy, pair.terminal, pair.ratio(kit.primitives[cell]))
     return [Result(ok, NAME, view.name, pair_name(cell), text)]
 
 
-def judge(view, net_a, net_b, dummy):
+def judge(view, net_a, net_b, dummy, terminal="gate", ratio=1):
+    """Whether devices A and B, on `net_a` and `net_b` by the net of their `terminal` ("gate"
+    or "drain"), share one centroid with B `ratio` times A, and each row ends in a dummy."""
     if view.gates.is_empty():
-        return False, "no gates (poly over diffusion outside pimplant) in the cell"
+        return False, "no gates (poly over diffusion, less the p taps) in the cell"
     problems = []
     gates = []
     for gate in view.gates.each():
         labels = view.nets.labels("gate", db.Region(gate)) & {net_a, net_b, dummy}
+        joins = "joins"
+
+        # Both devices of a mirror have their gates on one net, so a gate that is no dummy's
+        # belongs to the device whose drain lies beside it
+        if terminal == "drain" and labels and dummy not in labels:
+            labels = drains(view, gate) & {net_a, net_b}
+            joins = "lies between drains on"
         if len(labels) > 1:
-            problems.append(f"the gate at {view.where(gate.bbox())} joins {', '.join(sorted(labels))}")
+            problems.append(f"the gate at {view.where(gate.bbox())} {joins} {', '.join(sorted(labels))}")
         gates.append((gate, labels.pop() if len(labels) == 1 else None))
 
     found = {}
@@ -57,10 +66,13 @@ def judge(view, net_a, net_b, dummy):
         # one grid step moves its device's centroid by only 1/n of a step.
         if ax * area_b != bx * area_a or ay * area_b != by * area_a:
             problems.append(f"{summary} where they must coincide")
-        if area_a != area_b:
+        if ratio == 1 and area_a != area_b:
             problems.append(f"gate areas of {net_a} and {net_b} differ, {um2(view, area_a)} and "
                             f"{um2(view, area_b)} um2")
-    problems += unlike(view, gates, net_a, net_b)
+        elif area_b != ratio * area_a:
+            problems.append(f"gate areas of {net_a} and {net_b} are {um2(view, area_a)} and "
+                            f"{um2(view, area_b)} um2, off the ratio 1:{ratio}")
+    problems += unlike(view, gates, net_a, net_b, ratio)
 
     rows = rows_of(view, gates)
     for number, row in enumerate(rows, 1):
@@ -71,19 +83,32 @@ def judge(view, net_a, net_b, dummy):
     if problems:
         return False, "; ".join(problems)
     mine = [gate for gate, on in gates if on == net_a]
-    return True, (f"{summary}, gate areas equal at {um2(view, area_a)} um2, {len(mine)} gates of "
-                  f"{size_text(view, size_of(mine[0]))} on each of {net_a} and {net_b}; "
-                  f"{len(rows)} row(s) with {dummy} dummies at both ends")
+    ends = f"{len(rows)} row(s) with {dummy} dummies at both ends"
+    if ratio == 1:
+        return True, (f"{summary}, gate areas equal at {um2(view, area_a)} um2, {len(mine)} gates of "
+                      f"{size_text(view, size_of(mine[0]))} on each of {net_a} and {net_b}; {ends}")
+    return True, (f"{summary}, gate areas {um2(view, area_a)} and {um2(view, area_b)} um2 at the ratio "
+                  f"1:{ratio}, {len(mine)} and {ratio * len(mine)} gates of {size_text(view, size_of(mine[0]))} "
+                  f"on {net_a} and {net_b}; {ends}")
 
 
-def unlike(view, gates, net_a, net_b):
-    """What keeps the gates of the pair from matching one for one: unequal counts, or a gate
-    whose size (its extent in x by y) differs from that of most gates of the pair."""
+def drains(view, gate):
+    """The labels of the strips beside `gate`, the nets of the metal1 over the source and
+    drain areas touching it."""
+    beside = view.strips.interacting(db.Region(gate).sized(1, 0))
+    return view.nets.labels("metal1", beside)
+
+
+def unlike(view, gates, net_a, net_b, ratio=1):
+    """What keeps the gates of the pair from matching one for `ratio`: counts off the ratio, or
+    a gate whose size (its extent in x by y) differs from that of most gates of the pair."""
     paired = [(gate, on) for gate, on in gates if on in (net_a, net_b)]
     problems = []
     counts = Counter(on for _gate, on in paired)
-    if counts[net_a] != counts[net_b]:
+    if ratio == 1 and counts[net_a] != counts[net_b]:
         problems.append(f"{net_a} and {net_b} have {counts[net_a]} and {counts[net_b]} gates")
+    elif counts[net_b] != ratio * counts[net_a]:
+        problems.append(f"{net_a} and {net_b} have {counts[net_a]} and {counts[net_b]} gates, off the ratio 1:{ratio}")
     sizes = Counter(size_of(gate) for gate, _on in paired)
     if len(sizes) < 2:
         return problems
@@ -127,11 +152,10 @@ def um2(view, area):
 
 
 def rows_of(view, gates):
-    """The (gate, net) pairs of each diffusion region outside pimplant, left to right
-    (devices are drawn with their fingers side by side in x); rows from the bottom up."""
+    """The (gate, net) pairs of each region of device diffusion, left to right (devices are
+    drawn with their fingers side by side in x); rows from the bottom up."""
     rows = []
-    diffusion = coherent(view.region("diffusion") - view.region("pimplant"))
-    for region in sorted(diffusion.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+    for region in sorted(view.devices.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         inside = db.Region(region)
         row = [(gate, on) for gate, on in gates if not inside.interacting(db.Region(gate)).is_empty()]
         if row:

@@ -58,9 +58,20 @@ class View:
         return self._regions[role]
 
     @cached_property
+    def devices(self):
+        """Device diffusion: diffusion less the p taps, which lie under the p implant outside
+        the n-well (a p device's diffusion is under it too, inside the n-well)."""
+        return coherent(self.region("diffusion") - (self.region("pimplant") - self.region("nwell")))
+
+    @cached_property
     def gates(self):
-        """Device gates: poly over diffusion outside the p implant (a tap's diffusion is under it)."""
-        return coherent((self.region("poly") & self.region("diffusion")) - self.region("pimplant"))
+        """Device gates: poly over device diffusion."""
+        return coherent(self.region("poly") & self.devices)
+
+    @cached_property
+    def strips(self):
+        """The source and drain areas of the devices, each between gates or a gate and an end."""
+        return coherent(self.devices - self.region("poly"))
 
     @cached_property
     def nets(self):

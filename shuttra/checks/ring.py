@@ -9,6 +9,8 @@ NAME = "ring"
 # Each ring type: what its tap is made of, and how to find it
 TAPS = {
     "ptap": ("tap diffusion under pimplant", lambda view: view.region("tap") & view.region("pimplant")),
+    "nwell": ("tap diffusion in the n-well outside pimplant",
+              lambda view: (view.region("tap") & view.region("nwell")) - view.region("pimplant")),
 }
 
 # How far (in grid steps) an open loop is grown to find where it is broken

@@ -1,26 +1,31 @@
 import hashlib
 import json
 import re
+from dataclasses import dataclass
 
 from shuttra.kit.geometry import um
-from shuttra.primitives import device, diffpair, patterns, rings
+from shuttra.primitives import device, diffpair, mirror, patterns, rings
 
 PARAMETERS = {
     "diffpair": {"device", "finger_width", "length", "fingers", "pattern", "dummies", "ring"},
     "ptap_ring": {"tap_width", "inner_width", "inner_height"},
     "nmos_device": {"finger_width", "length", "fingers"},
     "pmos_device": {"finger_width", "length", "fingers"},
+    "mirror_nmos": {"finger_width", "length", "fingers", "ratio", "dummies", "ring"},
+    "mirror_pmos": {"finger_width", "length", "fingers", "ratio", "dummies", "ring"},
 }
 BUILDERS = {
     "diffpair": diffpair.build,
     "ptap_ring": rings.build_ptap_ring,
     "nmos_device": device.build,
     "pmos_device": device.build,
+    "mirror_nmos": mirror.build,
+    "mirror_pmos": mirror.build,
 }
-RINGS = {"ptap": "ptap_ring"}
+RINGS = {"ptap": "ptap_ring", "nwell": "nwell_ring"}
 
 # Device kind each ring type can hold
-RING_DEVICES = {"ptap": "nmos"}
+RING_DEVICES = {"ptap": "nmos", "nwell": "pmos"}
 
 # We keep this much of the kit's latch-up distance for the gap between a finger and its
 # tap, since the kits measure from different edges of the tap
@@ -31,6 +36,8 @@ STRAPS = {
     "diffpair": "the three metal2 straps DA, S and DB over the diffusion",
     "nmos_device": "the two metal2 straps D and S over the diffusion",
     "pmos_device": "the two metal2 straps D and S over the diffusion",
+    "mirror_nmos": "the three metal2 straps IN, S and OUT over the diffusion",
+    "mirror_pmos": "the three metal2 straps IN, S and OUT over the diffusion",
 }
 
 
@@ -69,6 +76,25 @@ def validate(reader, cell, params, tech):
         # One tap strip below the row, so the far end of each finger must lie within reach
         greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
         reader.integer(params["fingers"], f"{key}.fingers", 1)
+    elif cell in mirror.FLAVOURS:
+        kind = mirror.FLAVOURS[cell][0]
+        sizes = tech.devices[kind]
+        reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
+        least, reason = least_finger(sizes, diffpair.least_finger_width(tech), STRAPS[cell])
+        width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid,
+                              tech.finger_width_problem, reason)
+        ring = reader.text(params["ring"], f"{key}.ring", RINGS)
+        if RING_DEVICES[ring] != kind:
+            reader.fail(f"{key}.ring", f"a {ring} ring holds {RING_DEVICES[ring]} devices, not {kind}")
+
+        # The ring taps both ends of every finger
+        greatest(reader, f"{key}.finger_width", width, 2 * latchup_reach(tech, kind))
+        fingers = reader.integer(params["fingers"], f"{key}.fingers", 2)
+        ratio = reader.integer(params["ratio"], f"{key}.ratio", 1)
+        problem = mirror.problem(fingers, ratio)
+        if problem:
+            reader.fail(f"{key}.{problem[0]}", problem[1])
+        reader.integer(params["dummies"], f"{key}.dummies", 1)
     elif cell == "ptap_ring":
         least = (um(r["contact.size"]) + 2 * um(r["contact.diffusion_enclosure"])) / 1000
         tap = um(reader.length(params["tap_width"], f"{key}.tap_width", least, grid))
@@ -117,6 +143,8 @@ BORROWED = {
     "diffpair": {"ptap_ring": ["tap_width"]},
     "nmos_device": {"ptap_ring": ["tap_width"]},
     "pmos_device": {"ptap_ring": ["tap_width"]},
+    "mirror_nmos": {"ptap_ring": ["tap_width"]},
+    "mirror_pmos": {"ptap_ring": ["tap_width"]},
 }
 
 TAG_DIGITS = 6
@@ -163,8 +191,29 @@ def primitive_of(name):
 # Ring net of each cell: the bulk port of a primitive with a ring, VSS for the ring alone.
 RING_NETS = {"ptap_ring": ("ptap", "VSS")}
 
-# Gate nets of the two matched devices and of the dummies, for the centroid check
-MATCHED = {"diffpair": ("GA", "GB", "B")}
+@dataclass(frozen=True)
+class Pair:
+    """The matched devices A and B of a cell, for the centroid check. Each gate belongs to A
+    or B by the net of its `terminal`, the gate itself or the drain strip beside it, and
+    the dummies' gates sit on `dummy`. B is drawn `ratio` times A, or by the number its
+    cell's entry gives under the key `ratio_key`."""
+
+    a: str
+    b: str
+    dummy: str
+    terminal: str = "gate"
+    ratio_key: str | None = None
+
+    def ratio(self, params):
+        return params[self.ratio_key] if self.ratio_key else 1
+
+
+# The mirror's two devices share their gate net IN, so their drains tell them apart
+MATCHED = {
+    "diffpair": Pair("GA", "GB", "B"),
+    "mirror_nmos": Pair("IN", "OUT", "B", terminal="drain", ratio_key="ratio"),
+    "mirror_pmos": Pair("IN", "OUT", "B", terminal="drain", ratio_key="ratio"),
+}
 
 
 def rings_required(kit):
