@@ -66,7 +66,7 @@ def test_grid_is_one_step(kit):
 
 # CLEAN CELLS
 
-@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring", "mirror_nmos", "mirror_pmos"])
 def test_built_cell_passes_the_ring_check(kit, tmp_path, cell):
     passes(verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring))
 
@@ -75,6 +75,13 @@ def test_built_diffpair_passes_the_centroid_check(kit, tmp_path):
     result = verdict(kit, layouts.clean(kit, tmp_path / "diffpair.gds"), centroid)
     passes(result)
     assert apart(0, 0) in result.text
+
+
+@pytest.mark.parametrize("cell", ["mirror_nmos", "mirror_pmos"])
+def test_built_mirror_passes_the_centroid_check(kit, tmp_path, cell):
+    result = verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), centroid)
+    passes(result)
+    assert apart(0, 0) in result.text and f"at the ratio 1:{kit.primitives[cell]['ratio']}" in result.text
 
 
 # HIERARCHY
@@ -291,6 +298,78 @@ def test_missing_dummy_fails(kit, tmp_path, end):
     fails(result, f"no dummy at the {end} end of row 1")
     other = "right" if end == "left" else "left"
     assert f"{other} end" not in result.text
+
+
+# MIRRORS
+MIRRORS = ["mirror_nmos", "mirror_pmos"]
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_mirror_without_a_dummy_fails(kit, tmp_path, cell, end):
+    path = layouts.dummy_dropped(kit, tmp_path / f"{cell}.gds", end, name=cell)
+    result = verdict(kit, path, centroid)
+    fails(result, f"no dummy at the {end} end of row 1")
+    other = "right" if end == "left" else "left"
+    assert f"{other} end" not in result.text
+
+
+# An output finger moved one grid step moves the output's centroid by one step over its
+# finger count
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP)])
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_one_output_finger_moved_one_grid_step_fails(kit, tmp_path, cell, dx, dy):
+    path = layouts.gates_moved(kit, tmp_path / f"{cell}.gds", "OUT", dx, dy, count=1, name=cell)
+    params = kit.primitives[cell]
+    fingers = params["fingers"] * params["ratio"]
+    fails(verdict(kit, path, centroid), apart(Fraction(-dx, fingers), Fraction(-dy, fingers)), "must coincide")
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_one_reference_finger_moved_one_grid_step_fails(kit, tmp_path, cell):
+    path = layouts.gates_moved(kit, tmp_path / f"{cell}.gds", "IN", STEP, count=1, name=cell)
+    fails(verdict(kit, path, centroid), apart(Fraction(STEP, kit.primitives[cell]["fingers"]), 0), "must coincide")
+
+
+# Every arrangement the loader takes puts both centroids on the row's centre
+@pytest.mark.parametrize("fingers, ratio", [(4, 1), (4, 3), (2, 6), (6, 2)])
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_mirror_at_other_sizes_passes(kit, tmp_path, cell, fingers, ratio):
+    sized = layouts.resized(kit, cell, fingers=fingers, ratio=ratio)
+    result = verdict(sized, layouts.clean(sized, tmp_path / f"{cell}.gds", cell), centroid)
+    passes(result)
+    counts = f"{fingers} gates of" if ratio == 1 else f"{fingers} and {fingers * ratio} gates of"
+    assert counts in result.text, result.line()
+
+
+# Hand-drawn mirrors at the ratio 1:2 of mirror_nmos in both kits' files, where each gate
+# belongs to the device whose drain strip lies beside it
+RATIO_ROWS = {
+    "clean": ("dBBAABBd", "ssosisoss"),
+    "one output finger fewer": ("dBBAABd", "ssosisos"),
+    "one output finger more": ("dBBAABBBd", "ssosisosos"),
+}
+
+
+def test_hand_drawn_mirror_passes(kit, tmp_path):
+    gates, strips = RATIO_ROWS["clean"]
+    path = layouts.rows(kit, tmp_path / "mirror.gds", [gates], name="mirror_nmos", strips=[strips])
+    passes(verdict(kit, path, centroid))
+
+
+@pytest.mark.parametrize("case, count", [("one output finger fewer", 3), ("one output finger more", 5)])
+def test_mirror_one_finger_off_its_ratio_fails(kit, tmp_path, case, count):
+    assert kit.primitives["mirror_nmos"]["ratio"] == 2
+    gates, strips = RATIO_ROWS[case]
+    path = layouts.rows(kit, tmp_path / "mirror.gds", [gates], name="mirror_nmos", strips=[strips])
+    each = layouts.LENGTH * layouts.HEIGHT / 1e6
+    fails(verdict(kit, path, centroid), f"IN and OUT have 2 and {count} gates, off the ratio 1:2",
+          f"gate areas of IN and OUT are {2 * each:.6f} and {count * each:.6f} um2, off the ratio 1:2")
+
+
+def test_mirror_gate_between_both_drains_fails(kit, tmp_path):
+    path = layouts.rows(kit, tmp_path / "mirror.gds", ["dBBAABBd"], name="mirror_nmos", strips=["ssooisoss"])
+    fails(verdict(kit, path, centroid), "lies between drains on IN, OUT")
 
 
 @pytest.mark.parametrize("net", ["GA", "GB"])

@@ -191,12 +191,13 @@ def primitive_of(name):
 # Ring net of each cell: the bulk port of a primitive with a ring, VSS for the ring alone.
 RING_NETS = {"ptap_ring": ("ptap", "VSS")}
 
+
 @dataclass(frozen=True)
 class Pair:
-    """The matched devices A and B of a cell, for the centroid check. Each gate belongs to A
-    or B by the net of its `terminal`, the gate itself or the drain strip beside it, and
-    the dummies' gates sit on `dummy`. B is drawn `ratio` times A, or by the number its
-    cell's entry gives under the key `ratio_key`."""
+    """Nets of the matched devices A and B and of the dummies' gates, for the centroid check.
+    A gate belongs to A or B by the net of its `terminal`, the gate itself or the drain
+    strip beside it. B has as many gates as A, or `ratio_key` names the size in the cell's
+    entry that gives B's multiple of A."""
 
     a: str
     b: str

@@ -21,9 +21,10 @@ def problem(fingers, ratio):
     # only if the two unit counts are not both odd
     reference = fingers // FINGERS_PER_UNIT
     if reference % 2 and ratio % 2:
-        return "ratio", (f"{ratio} gives {reference} reference and {reference * ratio} output units of "
-                         f"{FINGERS_PER_UNIT} fingers, both odd, which no row can centre on one place "
-                         f"(needs an even ratio, or fingers a multiple of {2 * FINGERS_PER_UNIT})")
+        return "ratio", (f"{ratio} gives unit counts of {reference} for the reference and {reference * ratio} "
+                         f"for the output ({FINGERS_PER_UNIT} fingers a unit), both odd, so no row can centre "
+                         f"both devices on one place (needs an even ratio, or fingers a multiple of "
+                         f"{2 * FINGERS_PER_UNIT})")
     return None
 
 

@@ -121,7 +121,7 @@
   names: primitives.pmos_device.dummies
   says: unknown key
 
-# The only ring type is ptap, which holds nmos devices
+# A ptap ring holds nmos devices and an nwell ring pmos devices
 - name: ring_for_other_device
   key: primitives.diffpair.device
   value: pmos
@@ -562,6 +562,148 @@
   value: 0
   names: primitives.diffpair.dummies
   says: 0 is below 1
+
+# MIRRORS
+- name: mirror_nmos_missing
+  key: primitives.mirror_nmos.ratio
+  delete: true
+  names: primitives.mirror_nmos.ratio
+  says: missing key
+
+- name: mirror_pmos_missing
+  key: primitives.mirror_pmos.ring
+  delete: true
+  names: primitives.mirror_pmos.ring
+  says: missing key
+
+# A mirror's kind is fixed by its name, and its arrangement by fingers and ratio
+- name: mirror_nmos_unknown
+  key: primitives.mirror_nmos.pattern
+  value: ABBA
+  names: primitives.mirror_nmos.pattern
+  says: unknown key
+
+- name: mirror_pmos_unknown
+  key: primitives.mirror_pmos.device
+  value: pmos
+  names: primitives.mirror_pmos.device
+  says: unknown key
+
+- name: mirror_ratio_zero
+  key: primitives.mirror_nmos.ratio
+  value: 0
+  names: primitives.mirror_nmos.ratio
+  says: 0 is below 1
+
+- name: mirror_ratio_not_whole
+  key: primitives.mirror_pmos.ratio
+  value: 2.5
+  names: primitives.mirror_pmos.ratio
+  says: 2.5 is not a whole number
+
+- name: mirror_ratio_float
+  key: primitives.mirror_nmos.ratio
+  value: 2.0
+  names: primitives.mirror_nmos.ratio
+  says: 2.0 is not a whole number
+
+- name: mirror_ratio_string
+  key: primitives.mirror_pmos.ratio
+  value: "4"
+  names: primitives.mirror_pmos.ratio
+  says: "'4' is not a whole number"
+
+# Two reference fingers make one unit, so an odd ratio leaves both devices an odd count
+# of units, and one of them cannot sit astride the row's centre
+- name: mirror_ratio_not_centred
+  key: primitives.mirror_nmos.ratio
+  value: 3
+  names: primitives.mirror_nmos.ratio
+  says: 3 gives unit counts of 1 for the reference and 3 for the output (2 fingers a unit), both odd, so no row can centre both devices on one place
+
+- name: mirror_ratio_one_not_centred
+  key: primitives.mirror_pmos.ratio
+  value: 1
+  names: primitives.mirror_pmos.ratio
+  says: 1 gives unit counts of 1 for the reference and 1 for the output
+
+- name: mirror_ratio_even
+  key: primitives.mirror_nmos.ratio
+  value: 6
+
+- name: mirror_fingers_odd
+  key: primitives.mirror_pmos.fingers
+  value: 3
+  names: primitives.mirror_pmos.fingers
+  says: 3 fingers cannot be split into units of 2
+
+- name: mirror_fingers_none
+  key: primitives.mirror_nmos.fingers
+  value: 0
+  names: primitives.mirror_nmos.fingers
+  says: 0 is below 2
+
+- name: mirror_dummies_none
+  key: primitives.mirror_pmos.dummies
+  value: 0
+  names: primitives.mirror_pmos.dummies
+  says: 0 is below 1
+
+- name: mirror_nmos_in_nwell_ring
+  key: primitives.mirror_nmos.ring
+  value: nwell
+  names: primitives.mirror_nmos.ring
+  says: a nwell ring holds pmos devices, not nmos
+
+- name: mirror_pmos_in_ptap_ring
+  key: primitives.mirror_pmos.ring
+  value: ptap
+  names: primitives.mirror_pmos.ring
+  says: a ptap ring holds nmos devices, not pmos
+
+- name: mirror_ring_unknown
+  key: primitives.mirror_nmos.ring
+  value: deep
+  names: primitives.mirror_nmos.ring
+  says: "'deep' is not one of nwell, ptap"
+
+# The mirror carries the diffpair's three metal2 straps over its diffusion
+- name: mirror_finger_width_below_minimum
+  key: primitives.mirror_pmos.finger_width
+  names: primitives.mirror_pmos.finger_width
+  sg13g2:
+    value: 1.285
+    least: 1.29
+    says: 1.285 um is below the minimum of 1.29 um, set by the three metal2 straps IN, S and OUT over the diffusion
+  sky130:
+    value: 1.235
+    least: 1.24
+    says: 1.235 um is below the minimum of 1.24 um, set by the three metal2 straps IN, S and OUT over the diffusion
+
+# The mirror's ring taps both ends of a finger, as the diffpair's does
+- name: mirror_finger_width_above_greatest
+  key: primitives.mirror_nmos.finger_width
+  names: primitives.mirror_nmos.finger_width
+  sg13g2:
+    value: 38.005
+    most: 38.0
+    says: 38.005 um is above the greatest of 38 um, where the kit's latch-up distance to the tap would be passed
+  sky130:
+    value: 28.005
+    most: 28.0
+    says: 28.005 um is above the greatest of 28 um, where the kit's latch-up distance to the tap would be passed
+
+- name: mirror_length_below_minimum
+  key: primitives.mirror_pmos.length
+  names: primitives.mirror_pmos.length
+  sg13g2:
+    value: 0.125
+    least: 0.13
+    says: 0.125 um is below the minimum of 0.13 um
+  sky130:
+    value: 0.145
+    least: 0.15
+    says: 0.145 um is below the minimum of 0.15 um
 
 # KIT PATHS
 - name: path_absent

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from shuttra import primitives
 from shuttra.kit.geometry import box, um
-from shuttra.primitives import diffpair, rings
+from shuttra.primitives import diffpair, mirror, rings
 
 
 def clean(kit, path, cell="diffpair"):
@@ -34,10 +34,10 @@ def nested(kit, path, placements, cell="diffpair"):
     return path
 
 
-def resized(kit, **sizes):
-    """`kit` with its diffpair drawn at other sizes, such as fingers=16."""
-    diffpair = {**kit.primitives["diffpair"], **sizes}
-    return dataclasses.replace(kit, primitives={**kit.primitives, "diffpair": diffpair})
+def resized(kit, cell="diffpair", **sizes):
+    """`kit` with its `cell` drawn at other sizes, such as fingers=16."""
+    params = {**kit.primitives[cell], **sizes}
+    return dataclasses.replace(kit, primitives={**kit.primitives, cell: params})
 
 
 def assembly(path, cells):
@@ -56,7 +56,18 @@ def assembly(path, cells):
     return path
 
 
-# EDITS OF THE BUILT DIFFPAIR
+def owners(kit, cell):
+    """The device of every gate of the built `cell` left to right, as the centroid check names
+    it: a diffpair's gate by its gate net, a mirror's by its drain net, and a dummy by B."""
+    params = kit.primitives[cell]
+    if cell in mirror.FLAVOURS:
+        gates, strips = mirror.nets(params["fingers"], params["ratio"], params["dummies"])
+        return [net if net == "B" else next(strip for strip in strips[i:i + 2] if strip != "S")
+                for i, net in enumerate(gates)]
+    return diffpair.nets(params["pattern"], params["fingers"], params["dummies"])[0]
+
+
+# EDITS OF THE BUILT DIFFPAIR AND MIRRORS
 
 class Drawn:
     """A built cell (flat), with its layers by role as editable regions."""
@@ -64,6 +75,7 @@ class Drawn:
     def __init__(self, kit, cell="diffpair"):
         self.kit = kit
         self.tech = kit.tech
+        self.cell = cell
         self.layout, self.top = primitives.build(kit, cell)
         self.step = um(self.tech.grid)
 
@@ -90,13 +102,13 @@ class Drawn:
         return db.Region(loop), loop.bbox(), db.Polygon(list(loop.each_point_hole(0))).bbox()
 
     def gates(self):
-        """{net: [gate boxes]} in the order the generator drew them, left to right."""
-        params = self.kit.primitives["diffpair"]
-        nets, _strips = diffpair.nets(params["pattern"], params["fingers"], params["dummies"])
-        gates = (self.region("poly") & self.region("diffusion")) - self.region("pimplant")
+        """{device: [gate boxes]} in the order the generator drew them, left to right, each
+        device named as by owners."""
+        taps = self.region("pimplant") - self.region("nwell")
+        gates = (self.region("poly") & self.region("diffusion")) - taps
         boxes = sorted((p.bbox() for p in gates.merged().each()), key=lambda b: b.left)
         found = {}
-        for net, gate in zip(nets, boxes):
+        for net, gate in zip(owners(self.kit, self.cell), boxes):
             found.setdefault(net, []).append(gate)
         return found
 
@@ -222,9 +234,10 @@ def ring_label_away(kit, path, corner=False):
     return cell.write(path)
 
 
-def gates_moved(kit, path, net, dx=0, dy=0, count=None):
-    """The built diffpair of `kit` with the first `count` gates on `net` moved (see move)."""
-    cell = Drawn(kit)
+def gates_moved(kit, path, net, dx=0, dy=0, count=None, name="diffpair"):
+    """The built cell `name` of `kit` with the first `count` gates of the device `net` moved
+    (see move)."""
+    cell = Drawn(kit, name)
     move(cell, net, dx, dy, count)
     return cell.write(path)
 
@@ -281,9 +294,10 @@ def net_dropped(kit, path, net):
     return cell.write(path)
 
 
-def dummy_dropped(kit, path, end):
-    """The dummy gate at the `end` ("left" or "right") of the row taken off its diffusion."""
-    cell = Drawn(kit)
+def dummy_dropped(kit, path, end, name="diffpair"):
+    """The dummy gate at the `end` ("left" or "right") of the row of the built cell `name`
+    taken off its diffusion."""
+    cell = Drawn(kit, name)
     dummies = cell.gates()["B"]
     gate = dummies[0] if end == "left" else dummies[-1]
     cell.replace("poly", cell.region("poly") - db.Region(gate))
@@ -296,25 +310,43 @@ PITCH = 500
 LENGTH = 130
 HEIGHT = 1000
 ROW_PITCH = 2400
-NETS = {"A": "GA", "B": "GB", "d": "B"}
+
+# Gate net of each letter of a row, by cell; a mirror's A and B gates share IN
+NETS = {"diffpair": {"A": "GA", "B": "GB", "d": "B"}, "mirror": {"A": "IN", "B": "IN", "d": "B"}}
+
+# Net of each letter of a row's strips
+STRIPS = {"s": "S", "i": "IN", "o": "OUT"}
+
+# Room a strip's metal1 pad leaves to the gates and the ends of the diffusion
+STRIP_MARGIN = 40
 
 
-def rows(kit, path, pattern, labels=None, holes=None, moved=None, unit=None):
+def rows(kit, path, pattern, labels=None, holes=None, moved=None, unit=None, name="diffpair", strips=None):
     """Rows of gates stacked upwards, one string a row and one letter a gate (A on GA,
     B on GB, d a dummy on B), each gate with its own contacted metal1 pad and label,
     inside a ptap ring labelled B. `labels` gives a gate, as (row, gate), a second label
     on its pad; `holes` gives a gate a hole in its poly, as a box from the gate's lower
     left corner; `moved` moves a gate's poly by so many database units in x. With `unit`
     the layout is written in that database unit (in um) instead of the kit's. The top cell
-    takes the built diffpair's name."""
+    takes the built name of the cell `name`. For a mirror, A and B gates sit on IN and
+    `strips` gives each row's strips, one letter a strip between or beside the gates
+    (s on S, i on IN, o on OUT), each drawn as a labelled metal1 pad over the diffusion."""
     tech = kit.tech
     labels, holes, moved = labels or {}, holes or {}, moved or {}
+    nets = NETS["mirror" if name in mirror.FLAVOURS else name]
     layout = tech.new_layout()
-    top = layout.create_cell(top_name(kit, "diffpair"))
+    top = layout.create_cell(top_name(kit, name))
     diffusion, poly = tech.layer(layout, "diffusion"), tech.layer(layout, "poly")
     for r, row in enumerate(pattern):
         y = r * ROW_PITCH
         top.shapes(diffusion).insert(box(0, y, PITCH * len(row), y + HEIGHT))
+        gap = (PITCH - LENGTH) // 2
+        for i, letter in enumerate(strips[r] if strips else ""):
+            left = max(0, i * PITCH - gap) + STRIP_MARGIN
+            right = min(PITCH * len(row), i * PITCH + gap) - STRIP_MARGIN
+            pad = box(left, y + STRIP_MARGIN, right, y + HEIGHT - STRIP_MARGIN)
+            top.shapes(tech.layer(layout, "metal1")).insert(pad)
+            tech.label(top, "metal1", pad, STRIPS[letter])
         for i, letter in enumerate(row):
             x = i * PITCH + (PITCH - LENGTH) // 2 + moved.get((r, i), 0)
             stripe = db.Region(box(x, y - 200, x + LENGTH, y + HEIGHT + 400))
@@ -322,7 +354,7 @@ def rows(kit, path, pattern, labels=None, holes=None, moved=None, unit=None):
                 stripe -= db.Region(holes[r, i].moved(x, y))
             top.shapes(poly).insert(stripe)
             landing = tech.poly_contact(top, x + LENGTH // 2, y + HEIGHT + 400)
-            tech.label(top, "metal1", landing, NETS[letter])
+            tech.label(top, "metal1", landing, nets[letter])
             if (r, i) in labels:
                 tech.label(top, "metal1", landing, labels[r, i])
     width = um(kit.primitives["ptap_ring"]["tap_width"])
