@@ -83,10 +83,10 @@ def build(kit, params, layout, cell):
 
     # SOURCE AND DRAIN STRAPS
     height = track_height(tech)
-    spread_y = (top - bottom - 3 * height) // 2
+    gap = (top - bottom - 3 * height) // 2
     tracks = {}
     for i, net in enumerate(TRACKS):
-        y1 = top - i * (height + spread_y)
+        y1 = top - i * (height + gap)
         tracks[net] = box(row.strips[0][0], snap(y1 - height), row.strips[-1][1], snap(y1))
     metal2 = tech.layer(layout, "metal2")
     for track in tracks.values():
@@ -112,7 +112,7 @@ def build(kit, params, layout, cell):
         else:
             cell.shapes(metal1).insert(box(spot.left, spot.bottom, inner.right + width // 2, spot.top))
 
-    # One well round the devices and the ring, so that no notch is left between them
+    # The row's well and the ring's become one box, leaving no notch between them
     well = tech.layer(layout, "nwell")
     wells = db.Region(cell.shapes(well))
     if not wells.is_empty():
