@@ -24,7 +24,7 @@ KITS = {
 
 # Kind of each cell's devices; the ring alone has none
 CELLS = {"diffpair": "nmos", "ptap_ring": None, "nmos_device": "nmos", "pmos_device": "pmos",
-         "crosspair_nmos": "nmos", "crosspair_pmos": "pmos"}
+         "crosspair_nmos": "nmos", "crosspair_pmos": "pmos", "mirror_nmos": "nmos", "mirror_pmos": "pmos"}
 
 # Ports of each cell in the plan's order
 PORTS = {
@@ -34,10 +34,13 @@ PORTS = {
     "pmos_device": ["D", "G", "S", "VDD"],
     "crosspair_nmos": ["DA", "DB", "S", "B"],
     "crosspair_pmos": ["DA", "DB", "S", "B"],
+    "mirror_nmos": ["IN", "OUT", "S", "B"],
+    "mirror_pmos": ["IN", "OUT", "S", "B"],
 }
 
 # Cells that draw their ring or tap with the ptap ring's tap width
-BORROW_TAP_WIDTH = ["diffpair", "nmos_device", "pmos_device", "crosspair_nmos", "crosspair_pmos"]
+BORROW_TAP_WIDTH = ["diffpair", "nmos_device", "pmos_device", "crosspair_nmos", "crosspair_pmos", "mirror_nmos",
+                    "mirror_pmos"]
 
 
 def build(tmp_path, environment, kit="sg13g2"):

@@ -1,9 +1,10 @@
 import hashlib
 import json
 import re
+from dataclasses import dataclass
 
 from shuttra.kit.geometry import um
-from shuttra.primitives import crosspair, device, diffpair, patterns, rings
+from shuttra.primitives import crosspair, device, diffpair, mirror, patterns, rings
 
 PARAMETERS = {
     "diffpair": {"device", "finger_width", "length", "fingers", "pattern", "dummies", "ring"},
@@ -12,6 +13,8 @@ PARAMETERS = {
     "pmos_device": {"finger_width", "length", "fingers"},
     "crosspair_nmos": {"finger_width", "length", "fingers", "pattern", "dummies", "ring"},
     "crosspair_pmos": {"finger_width", "length", "fingers", "pattern", "dummies", "ring"},
+    "mirror_nmos": {"finger_width", "length", "fingers", "ratio", "dummies", "ring"},
+    "mirror_pmos": {"finger_width", "length", "fingers", "ratio", "dummies", "ring"},
 }
 BUILDERS = {
     "diffpair": diffpair.build,
@@ -20,6 +23,8 @@ BUILDERS = {
     "pmos_device": device.build,
     "crosspair_nmos": crosspair.build,
     "crosspair_pmos": crosspair.build,
+    "mirror_nmos": mirror.build,
+    "mirror_pmos": mirror.build,
 }
 RINGS = {"ptap": "ptap_ring", "nwell": "nwell_ring"}
 
@@ -37,6 +42,8 @@ STRAPS = {
     "pmos_device": "the two metal2 straps D and S over the diffusion",
     "crosspair_nmos": "the three metal2 straps DA, S and DB over the diffusion",
     "crosspair_pmos": "the three metal2 straps DA, S and DB over the diffusion",
+    "mirror_nmos": "the three metal2 straps IN, S and OUT over the diffusion",
+    "mirror_pmos": "the three metal2 straps IN, S and OUT over the diffusion",
 }
 
 
@@ -47,24 +54,12 @@ def validate(reader, cell, params, tech):
     r = tech.rules
     if cell == "diffpair" or cell in crosspair.CELLS:
         kind = crosspair.CELLS.get(cell) or params["device"]
-        sizes = tech.devices.get(kind) if isinstance(kind, str) else None
-        if sizes is None:
+        if not isinstance(kind, str) or kind not in tech.devices:
             reader.text(kind, f"{key}.device", tech.devices)
-        reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
-        least, reason = least_finger(sizes, diffpair.least_finger_width(tech), STRAPS[cell])
-        width = reader.length(params["finger_width"], f"{key}.finger_width", least, grid,
-                              tech.finger_width_problem, reason)
-        ring = reader.text(params["ring"], f"{key}.ring", RINGS)
-        if RING_DEVICES[ring] != kind:
-            reader.fail(f"{key}.ring", f"{ring} rings hold {RING_DEVICES[ring]} devices, not {kind}")
-
-        # The ring taps both ends of every finger
-        greatest(reader, f"{key}.finger_width", width, 2 * latchup_reach(tech, kind))
-        fingers = reader.integer(params["fingers"], f"{key}.fingers", 2)
+        fingers = matched_sizes(reader, key, params, kind, tech, STRAPS[cell])
         problem = patterns.problem(params["pattern"], fingers)
         if problem:
             reader.fail(f"{key}.{problem[0]}", problem[1])
-        reader.integer(params["dummies"], f"{key}.dummies", 1)
     elif cell in device.CELLS:
         kind = device.CELLS[cell][0]
         sizes = tech.devices[kind]
@@ -76,6 +71,12 @@ def validate(reader, cell, params, tech):
         # One tap strip below the row, so the far end of each finger must lie within reach
         greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
         reader.integer(params["fingers"], f"{key}.fingers", 1)
+    elif cell in mirror.FLAVOURS:
+        fingers = matched_sizes(reader, key, params, mirror.FLAVOURS[cell][0], tech, STRAPS[cell])
+        ratio = reader.integer(params["ratio"], f"{key}.ratio", 1)
+        problem = mirror.problem(fingers, ratio)
+        if problem:
+            reader.fail(f"{key}.{problem[0]}", problem[1])
     elif cell == "ptap_ring":
         least = (um(r["contact.size"]) + 2 * um(r["contact.diffusion_enclosure"])) / 1000
         tap = um(reader.length(params["tap_width"], f"{key}.tap_width", least, grid))
@@ -85,6 +86,24 @@ def validate(reader, cell, params, tech):
         problem = rings.opening_problem(tech, tap, *sides)
         if problem:
             reader.fail(key, problem)
+
+
+def matched_sizes(reader, key, params, kind, tech, straps):
+    """Refuses a matched cell's device sizes, dummies and ring, and returns its fingers per device."""
+    sizes = tech.devices[kind]
+    reader.length(params["length"], f"{key}.length", sizes["min_length"], tech.grid)
+    least, reason = least_finger(sizes, diffpair.least_finger_width(tech), straps)
+    width = reader.length(params["finger_width"], f"{key}.finger_width", least, tech.grid,
+                          tech.finger_width_problem, reason)
+    ring = reader.text(params["ring"], f"{key}.ring", RINGS)
+    if RING_DEVICES[ring] != kind:
+        reader.fail(f"{key}.ring", f"{ring} rings hold {RING_DEVICES[ring]} devices, not {kind}")
+
+    # The ring taps both ends of every finger
+    greatest(reader, f"{key}.finger_width", width, 2 * latchup_reach(tech, kind))
+    fingers = reader.integer(params["fingers"], f"{key}.fingers", 2)
+    reader.integer(params["dummies"], f"{key}.dummies", 1)
+    return fingers
 
 
 def least_finger(sizes, straps, reason):
@@ -126,6 +145,8 @@ BORROWED = {
     "pmos_device": {"ptap_ring": ["tap_width"]},
     "crosspair_nmos": {"ptap_ring": ["tap_width"]},
     "crosspair_pmos": {"ptap_ring": ["tap_width"]},
+    "mirror_nmos": {"ptap_ring": ["tap_width"]},
+    "mirror_pmos": {"ptap_ring": ["tap_width"]},
 }
 
 TAG_DIGITS = 6
@@ -172,11 +193,30 @@ def primitive_of(name):
 # Ring net of each cell: the bulk port of a primitive with a ring, VSS for the ring alone.
 RING_NETS = {"ptap_ring": ("ptap", "VSS")}
 
-# Gate nets of the two matched devices and of the dummies, for the centroid check
+@dataclass(frozen=True)
+class Pair:
+    """Nets of the matched devices A and B and of the dummies' gates, for the centroid check.
+    A gate belongs to A or B by the net of its `terminal`, the gate itself or the drain
+    strip beside it. B has as many gates as A, or `ratio_key` names the size in the cell's
+    entry that gives B's multiple of A."""
+
+    a: str
+    b: str
+    dummy: str
+    terminal: str = "gate"
+    ratio_key: str | None = None
+
+    def ratio(self, params):
+        return params[self.ratio_key] if self.ratio_key else 1
+
+
+# The mirror's two devices share their gate net IN, so their drains tell them apart
 MATCHED = {
-    "diffpair": ("GA", "GB", "B"),
-    "crosspair_nmos": ("DB", "DA", "B"),
-    "crosspair_pmos": ("DB", "DA", "B"),
+    "diffpair": Pair("GA", "GB", "B"),
+    "crosspair_nmos": Pair("DB", "DA", "B"),
+    "crosspair_pmos": Pair("DB", "DA", "B"),
+    "mirror_nmos": Pair("IN", "OUT", "B", terminal="drain", ratio_key="ratio"),
+    "mirror_pmos": Pair("IN", "OUT", "B", terminal="drain", ratio_key="ratio"),
 }
 
 
