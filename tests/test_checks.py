@@ -66,7 +66,7 @@ def test_grid_is_one_step(kit):
 
 # CLEAN CELLS
 
-@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring", "nwell_ring"])
 def test_built_cell_passes_the_ring_check(kit, tmp_path, cell):
     passes(verdict(kit, layouts.clean(kit, tmp_path / f"{cell}.gds", cell), ring))
 
@@ -112,18 +112,19 @@ def test_check_that_raises_fails_each_of_its_items(kit, tmp_path, monkeypatch, b
 
 # RING
 
-@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring", "nwell_ring"])
 def test_ring_gap_of_one_grid_step_is_open(kit, tmp_path, cell):
     path = layouts.ring_gap(kit, tmp_path / f"{cell}.gds", cell)
     fails(verdict(kit, path, ring), "ring open", "broken at")
 
 
-def test_ring_gap_is_named_where_it_is(kit, tmp_path):
-    result = verdict(kit, layouts.ring_gap(kit, tmp_path / "diffpair.gds"), ring)
+@pytest.mark.parametrize("cell", ["diffpair", "nwell_ring"])
+def test_ring_gap_is_named_where_it_is(kit, tmp_path, cell):
+    result = verdict(kit, layouts.ring_gap(kit, tmp_path / f"{cell}.gds", cell), ring)
     found = re.search(r"broken at \(([-\d.]+), ([-\d.]+)\)\.\.\(([-\d.]+), ([-\d.]+)\) um", result.text)
     assert found, result.line()
     left, bottom, right, top = map(float, found.groups())
-    slot = layouts.ring_gap_slot(kit)
+    slot = layouts.ring_gap_slot(kit, cell)
     step = kit.tech.grid
     assert abs(left - slot.left) <= step and abs(right - slot.right) <= step, result.line()
     assert slot.bottom - step <= bottom < top <= slot.top + step, result.line()
@@ -169,7 +170,7 @@ def test_metal_loop_within_the_tap_width_is_open(kit, tmp_path):
     fails(verdict(kit, path, ring), "ring metal open")
 
 
-@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring"])
+@pytest.mark.parametrize("cell", ["diffpair", "ptap_ring", "nwell_ring"])
 def test_deleted_ring_is_missing(kit, tmp_path, cell):
     path = layouts.ring_deleted(kit, tmp_path / f"{cell}.gds", cell)
     fails(verdict(kit, path, ring), "ring missing")
@@ -188,6 +189,17 @@ def test_ring_metal_away_from_its_label_fails(kit, tmp_path):
 def test_ring_metal_touching_its_label_at_a_corner_fails(kit, tmp_path):
     path = layouts.ring_label_away(kit, tmp_path / "diffpair.gds", corner=True)
     fails(verdict(kit, path, ring), "does not reach label B")
+
+
+def test_nwell_ring_metal_away_from_its_label_fails(kit, tmp_path):
+    path = layouts.ring_label_away(kit, tmp_path / "nwell_ring.gds", name="nwell_ring", net="VDD")
+    fails(verdict(kit, path, ring), "does not reach label VDD")
+
+
+@pytest.mark.parametrize("whole", [True, False], ids=["removed", "cut to the hole"])
+def test_nwell_ring_outside_its_well_fails(kit, tmp_path, whole):
+    path = layouts.well_cut(kit, tmp_path / "nwell_ring.gds", whole)
+    fails(verdict(kit, path, ring), "ring outside its well", f"the {kit.tech.roles['nwell']} leaves")
 
 
 # CENTROID
@@ -407,7 +419,7 @@ def test_command_passes_the_clean_cells(kit, build):
     found = [line.split()[:3] for line in layout_lines(out)]
     built = names(kit)
     assert found == [["PASS", "ring", built["diffpair"]], ["PASS", "centroid", built["diffpair"]],
-                     ["PASS", "ring", built["ptap_ring"]]], out
+                     ["PASS", "ring", built["ptap_ring"]], ["PASS", "ring", built["nwell_ring"]]], out
 
 
 def test_command_fails_a_missing_gds(kit, build):
@@ -431,8 +443,8 @@ def test_command_fails_a_garbled_gds(kit, build, garble):
     assert f"FAIL ring {name}" in out and "not a readable GDS" in out, out
 
 
-# A device cell has no ring and no matched pair, so only a GDS that does not read makes a line
-@pytest.mark.parametrize("cell", ["nmos_device", "pmos_device"])
+# A device cell or dummy row has no ring and no matched pair, so only a GDS that does not read makes a line
+@pytest.mark.parametrize("cell", ["nmos_device", "pmos_device", "dummy_row_nmos", "dummy_row_pmos"])
 @pytest.mark.parametrize("garble, says", [("missing", "no such GDS file"), ("noise", "not a readable GDS")])
 def test_command_fails_a_device_cell_not_read(kit, build, cell, garble, says):
     name = names(kit)[cell]
@@ -462,8 +474,8 @@ def test_command_fails_a_missing_folder(kit, tmp_path):
     code, out = command("--kit", kit.name, "--build", tmp_path, "--gds", tmp_path / "absent")
     assert code != 0
     lines = layout_lines(out)
-    assert len(lines) == 5 and all(line.startswith("FAIL") for line in lines), out
-    assert out.count("no such GDS file") == 5, out
+    assert len(lines) == 8 and all(line.startswith("FAIL") for line in lines), out
+    assert out.count("no such GDS file") == 8, out
 
 
 def test_command_fails_a_kit_error():

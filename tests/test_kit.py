@@ -11,7 +11,8 @@ from shuttra.primitives import rings
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = {"sg13g2": "ihp-sg13g2", "sky130": "sky130"}
-CELLS = {"diffpair", "ptap_ring", "nmos_device", "pmos_device"}
+CELLS = {"diffpair", "ptap_ring", "nmos_device", "pmos_device", "nwell_ring", "dummy_row_nmos",
+         "dummy_row_pmos"}
 CASES = ROOT / "tests" / "cases"
 KEY_CASES = yaml.safe_load((CASES / "kit_cases.yaml").read_text())
 FILE_CASES = yaml.safe_load((CASES / "kit_files.yaml").read_text())
@@ -132,16 +133,18 @@ def test_good_value_is_accepted(name, case, tmp_path):
 # RING OPENINGS
 # The least opening takes each layer's hole to be the opening less the layer's reach on
 # both sides, so every layer the ring draws must stay out of that hole
+@pytest.mark.parametrize("cell", rings.CELLS)
 @pytest.mark.parametrize("name", KITS)
-def test_ring_layers_stay_out_of_their_holes(name):
+def test_ring_layers_stay_out_of_their_holes(name, cell):
     loaded = kit.load(name)
-    params = loaded.primitives["ptap_ring"]
-    least, _ = rings.least_opening(loaded.tech, um(params["tap_width"]))
+    kind = rings.CELLS[cell][0]
+    params = loaded.primitives[cell]
+    least, _ = rings.least_opening(loaded.tech, um(params["tap_width"]), kind)
     params["inner_width"] = params["inner_height"] = least / 1000
-    layout, top = primitives.build(loaded, "ptap_ring")
+    layout, top = primitives.build(loaded, cell)
 
     opening = db.Box(0, 0, least, least)
-    for role, reach, _, _ in loaded.tech.ptap_loop_rules(um(params["tap_width"])):
+    for role, reach, _, _ in loaded.tech.tap_loop_rules(um(params["tap_width"]), kind):
         shapes = db.Region(top.begin_shapes_rec(loaded.tech.layer(layout, role)))
         assert not shapes.is_empty(), f"the ring draws no {role}"
         inside = shapes & db.Region(opening.enlarged(-reach, -reach))
@@ -158,7 +161,7 @@ def test_ring_layers_stay_out_of_their_holes(name):
     ("sky130", 3.005, "m1.3b"),
 ])
 def test_metal1_space_of_wide_straps(name, width, rule):
-    found = {role: space for role, _, space, _ in kit.load(name).tech.ptap_loop_rules(um(width))}
+    found = {role: space for role, _, space, _ in kit.load(name).tech.tap_loop_rules(um(width))}
     assert found["metal1"][0] == rule
 
 

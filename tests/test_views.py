@@ -22,8 +22,9 @@ KITS = {
     "sky130": ({"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}, "nf"),
 }
 
-# Kind of each cell's devices; the ring alone has none
-CELLS = {"diffpair": "nmos", "ptap_ring": None, "nmos_device": "nmos", "pmos_device": "pmos"}
+# Kind of each cell's devices; a ring alone has none
+CELLS = {"diffpair": "nmos", "ptap_ring": None, "nmos_device": "nmos", "pmos_device": "pmos",
+         "nwell_ring": None, "dummy_row_nmos": "nmos", "dummy_row_pmos": "pmos"}
 
 # Ports of each cell in the plan's order
 PORTS = {
@@ -31,10 +32,14 @@ PORTS = {
     "ptap_ring": ["VSS"],
     "nmos_device": ["D", "G", "S", "VSS"],
     "pmos_device": ["D", "G", "S", "VDD"],
+    "nwell_ring": ["VDD"],
+    "dummy_row_nmos": ["VSS"],
+    "dummy_row_pmos": ["VDD"],
 }
 
-# Cells that draw their ring or tap with the ptap ring's tap width
-BORROW_TAP_WIDTH = ["diffpair", "nmos_device", "pmos_device"]
+# Cells that draw their ring or tap with a ring cell's tap width, and that ring cell
+BORROW_TAP_WIDTH = {"diffpair": "ptap_ring", "nmos_device": "ptap_ring", "pmos_device": "ptap_ring",
+                    "dummy_row_nmos": "ptap_ring", "dummy_row_pmos": "nwell_ring"}
 
 
 def build(tmp_path, environment, kit="sg13g2"):
@@ -172,7 +177,8 @@ def test_tag_is_the_sha1_of_the_drawn_sizes_in_any_process(views):
     for cell in kit.primitives:
         sizes = {cell: entries[cell]}
         if cell in BORROW_TAP_WIDTH:
-            sizes["ptap_ring"] = {"tap_width": entries["ptap_ring"]["tap_width"]}
+            ring = BORROW_TAP_WIDTH[cell]
+            sizes[ring] = {"tap_width": entries[ring]["tap_width"]}
 
         # Numbers go in as floats, so that 4 and 4.0 in the kit file give one tag
         sizes = {owner: {key: float(value) if isinstance(value, int) else value
@@ -196,7 +202,7 @@ def test_tag_follows_every_drawn_size(views, cell):
     name = primitives.built_name(kit, cell)
     drawn = [(cell, key) for key in kit.primitives[cell]]
     if cell in BORROW_TAP_WIDTH:
-        drawn.append(("ptap_ring", "tap_width"))
+        drawn.append((BORROW_TAP_WIDTH[cell], "tap_width"))
     for owner, key in drawn:
         other = resized(kit, owner, key, changed(kit.primitives[owner][key]))
         assert primitives.built_name(other, cell) != name, f"{owner}.{key}"
@@ -209,7 +215,7 @@ def test_sizes_of_other_primitives_leave_the_cell_alone(views, cell):
     layout, _ = primitives.build(kit, cell)
     for owner, entry in kit.primitives.items():
         for key, value in entry.items():
-            borrowed = cell in BORROW_TAP_WIDTH and (owner, key) == ("ptap_ring", "tap_width")
+            borrowed = (owner, key) == (BORROW_TAP_WIDTH.get(cell), "tap_width")
             if owner == cell or borrowed or isinstance(value, str):
                 continue
             other = resized(kit, owner, key, changed(value))
@@ -222,6 +228,8 @@ def test_sizes_of_other_primitives_leave_the_cell_alone(views, cell):
 @pytest.mark.parametrize("name, cell", [
     ("diffpair_sg13g2_fe4ca3", "diffpair"),
     ("nmos_device_sky130_043e1d", "nmos_device"),
+    ("nwell_ring_sg13g2_dbff2b", "nwell_ring"),
+    ("dummy_row_pmos_sky130_b2c7a3", "dummy_row_pmos"),
     ("ptap_ring", "ptap_ring"),
     ("diffpair_sg13g2", None),
     ("mirror_sg13g2_fe4ca3", None),

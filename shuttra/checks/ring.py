@@ -9,6 +9,15 @@ NAME = "ring"
 # Each ring type: what its tap is made of, and how to find it
 TAPS = {
     "ptap": ("tap diffusion under pimplant", lambda view: view.region("tap") & view.region("pimplant")),
+    "nwell": ("tap diffusion outside pimplant", lambda view: view.region("tap") - view.region("pimplant")),
+}
+
+# Gates each ring type must enclose. A PMOS gate lies under the p implant in the n-well,
+# which View.gates leaves out with the p+ taps.
+GATES = {
+    "ptap": lambda view: view.gates,
+    "nwell": lambda view: coherent(view.region("poly") & view.region("diffusion")
+                                   & view.region("pimplant") & view.region("nwell")),
 }
 
 # How far (in grid steps) an open loop is grown to find where it is broken
@@ -32,7 +41,7 @@ def judge(view, kind, net):
         return False, f"ring missing: the check knows no {kind} tap"
     made_of, find = TAPS[kind]
     tap = coherent(find(view))
-    gates = view.gates
+    gates = GATES[kind](view)
     if tap.is_empty():
         return False, f"ring missing: no {kind} tap ({made_of}) in the cell"
     loops = [p for p in tap.each() if around(p, gates)]
@@ -40,9 +49,15 @@ def judge(view, kind, net):
         return False, open_or_missing(view, kind, tap, gates)
     problems = []
     for loop in loops:
+        problem = well(view, kind, loop)
+        if problem:
+            problems.append(problem)
+            continue
         problem, contacts = strap(view, kind, net, loop)
         if problem is None:
             inside = f"around {gates.count()} gates" if gates.count() else "(no gates in the cell)"
+            if kind == "nwell":
+                inside += f" inside its {view.tech.roles['nwell']}"
             return True, (f"closed {kind} loop {inside}, closed metal1 loop over it "
                           f"with {contacts} contacts, reaching label {net}")
         problems.append(problem)
@@ -83,6 +98,17 @@ def meeting_points(region):
         for second in pieces[i + 1:]:
             points += [spot.bbox().center() for spot in (first & second).each()]
     return points
+
+
+def well(view, kind, loop):
+    """What is wrong with the n-well under an nwell loop, which must cover the loop and its hole, or None."""
+    if kind != "nwell":
+        return None
+    bare = db.Region(db.Polygon(list(loop.each_point_hull()))) - view.region("nwell")
+    if bare.is_empty():
+        return None
+    layer = view.tech.roles["nwell"]
+    return f"ring outside its well: the {layer} leaves the {kind} loop or its hole bare at {view.where(bare.bbox())}"
 
 
 def cuts(tech):

@@ -213,11 +213,11 @@ class Technology(TechnologyBase):
             ("poly", r["poly.diffusion_space"]),
         ]
 
-    def ptap_loop_rules(self, width):
-        """The rules across the hole of a p+ tap loop whose strap is `width` wide, one entry
-        for each layer drawn round the hole: its role, how far it reaches into the hole past
-        the tap's inner edge, its space rule and its least enclosed area rule, each rule as
-        (name, value) or None."""
+    def tap_loop_rules(self, width, kind="p"):
+        """The rules across the hole of a tap loop of `kind` whose strap is `width` wide, one
+        entry for each layer drawn round the hole: its role, how far it reaches into the hole
+        past the tap's inner edge, its space rule and its least enclosed area rule, each rule
+        as (name, value) or None. The n-well of an n+ loop covers its hole, so it has none."""
         r = self.rules
 
         # The wide-metal spaces also ask for a parallel run, which we take as given
@@ -226,10 +226,11 @@ class Technology(TechnologyBase):
             metal = ("M1.f", r["metal1.wider_space"])
         elif width > um(r["metal1.wide_width"]):
             metal = ("M1.e", r["metal1.wide_space"])
-        return [
-            ("tap", 0, ("Act.b", r["diffusion.space"]), ("Act.e", r["diffusion.enclosed_area"])),
-            ("pimplant", um(r["pimplant.diffusion_enclosure"]), ("pSD.b", r["pimplant.space"]),
-             ("pSD.l", r["pimplant.enclosed_area"])),
+        rules = [("tap", 0, ("Act.b", r["diffusion.space"]), ("Act.e", r["diffusion.enclosed_area"]))]
+        if kind == "p":
+            rules.append(("pimplant", um(r["pimplant.diffusion_enclosure"]), ("pSD.b", r["pimplant.space"]),
+                          ("pSD.l", r["pimplant.enclosed_area"])))
+        return rules + [
             ("contact", -um(r["contact.diffusion_enclosure"]), ("Cnt.b", r["contact.space"]), None),
             ("metal1", 0, metal, None),
         ]

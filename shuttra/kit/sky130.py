@@ -88,6 +88,7 @@ KIT_RULES = {
     "licon.15": 0.1,
     "npc.2": 0.27,
     "nsd.5a": 0.125,
+    "nsdm.1": 0.38,
     "psd.5a": 0.125,
     "psdm.1": 0.38,
     "li.1": 0.17,
@@ -284,17 +285,21 @@ class Technology(TechnologyBase):
             return gaps + [("nimplant", k["psd.5a"]), ("nwell", k["difftap.11"])]
         return gaps + [("pimplant", k["nsd.5a"])]
 
-    def ptap_loop_rules(self, width):
-        """The rules across the hole of a p+ tap loop whose strap is `width` wide, one entry
-        for each layer drawn round the hole: its role, how far it reaches into the hole past
-        the tap's inner edge, its space rule and its least enclosed area rule, each rule as
-        (name, value) or None."""
+    def tap_loop_rules(self, width, kind="p"):
+        """The rules across the hole of a tap loop of `kind` whose strap is `width` wide, one
+        entry for each layer drawn round the hole: its role, how far it reaches into the hole
+        past the tap's inner edge, its space rule and its least enclosed area rule, each rule
+        as (name, value) or None. The n-well of an n+ loop covers its hole, so it has none."""
         k = self.kit_rules
         cut_reach = -um(k["licon.7"])
         metal = ("m1.3b", k["m1.3b"]) if width > um(WIDE_METAL1) else ("m1.2", k["m1.2"])
+        if kind == "p":
+            implant = ("pimplant", um(k["psd.5a"]), ("psdm.1", k["psdm.1"]), None)
+        else:
+            implant = ("nimplant", um(k["nsd.5a"]), ("nsdm.1", k["nsdm.1"]), None)
         return [
             ("tap", 0, ("difftap.3", k["difftap.3"]), None),
-            ("pimplant", um(k["psd.5a"]), ("psdm.1", k["psdm.1"]), None),
+            implant,
             ("contact", cut_reach, ("licon.2", k["licon.2"]), None),
             ("local", 0, ("li.3", k["li.3"]), None),
             ("local_contact", cut_reach, ("ct.2", k["ct.2"]), None),

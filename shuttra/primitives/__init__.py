@@ -10,17 +10,23 @@ PARAMETERS = {
     "ptap_ring": {"tap_width", "inner_width", "inner_height"},
     "nmos_device": {"finger_width", "length", "fingers"},
     "pmos_device": {"finger_width", "length", "fingers"},
+    "nwell_ring": {"tap_width", "inner_width", "inner_height"},
+    "dummy_row_nmos": {"finger_width", "length", "fingers"},
+    "dummy_row_pmos": {"finger_width", "length", "fingers"},
 }
 BUILDERS = {
     "diffpair": diffpair.build,
-    "ptap_ring": rings.build_ptap_ring,
+    "ptap_ring": rings.build,
     "nmos_device": device.build,
     "pmos_device": device.build,
+    "nwell_ring": rings.build,
+    "dummy_row_nmos": device.build_dummy_row,
+    "dummy_row_pmos": device.build_dummy_row,
 }
-RINGS = {"ptap": "ptap_ring"}
+RINGS = {"ptap": "ptap_ring", "nwell": "nwell_ring"}
 
 # Device kind each ring type can hold
-RING_DEVICES = {"ptap": "nmos"}
+RING_DEVICES = {"ptap": "nmos", "nwell": "pmos"}
 
 # We keep this much of the kit's latch-up distance for the gap between a finger and its
 # tap, since the kits measure from different edges of the tap
@@ -69,13 +75,22 @@ def validate(reader, cell, params, tech):
         # One tap strip below the row, so the far end of each finger must lie within reach
         greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
         reader.integer(params["fingers"], f"{key}.fingers", 1)
-    elif cell == "ptap_ring":
+    elif cell in device.DUMMY_ROWS:
+        kind = device.DUMMY_ROWS[cell][0]
+        sizes = tech.devices[kind]
+        reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
+        width = reader.length(params["finger_width"], f"{key}.finger_width", sizes["min_width"], grid,
+                              tech.finger_width_problem, f"the least width of {sizes['model']}")
+        greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
+        reader.integer(params["fingers"], f"{key}.fingers", 1)
+    elif cell in rings.CELLS:
+        kind = rings.CELLS[cell][0]
         least = (um(r["contact.size"]) + 2 * um(r["contact.diffusion_enclosure"])) / 1000
         tap = um(reader.length(params["tap_width"], f"{key}.tap_width", least, grid))
-        opening, reason = rings.least_opening(tech, tap)
+        opening, reason = rings.least_opening(tech, tap, kind)
         sides = [um(reader.length(params[side], f"{key}.{side}", opening / 1000, grid, reason=reason))
                  for side in ("inner_width", "inner_height")]
-        problem = rings.opening_problem(tech, tap, *sides)
+        problem = rings.opening_problem(tech, tap, *sides, kind)
         if problem:
             reader.fail(key, problem)
 
@@ -117,6 +132,8 @@ BORROWED = {
     "diffpair": {"ptap_ring": ["tap_width"]},
     "nmos_device": {"ptap_ring": ["tap_width"]},
     "pmos_device": {"ptap_ring": ["tap_width"]},
+    "dummy_row_nmos": {"ptap_ring": ["tap_width"]},
+    "dummy_row_pmos": {"nwell_ring": ["tap_width"]},
 }
 
 TAG_DIGITS = 6
@@ -160,8 +177,8 @@ def primitive_of(name):
 
 
 # RINGS AND MATCHED DEVICES
-# Ring net of each cell: the bulk port of a primitive with a ring, VSS for the ring alone.
-RING_NETS = {"ptap_ring": ("ptap", "VSS")}
+# Ring net of each cell: the bulk port of a primitive with a ring, the rail for a ring alone.
+RING_NETS = {"ptap_ring": ("ptap", "VSS"), "nwell_ring": ("nwell", "VDD")}
 
 # Gate nets of the two matched devices and of the dummies, for the centroid check
 MATCHED = {"diffpair": ("GA", "GB", "B")}

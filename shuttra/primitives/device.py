@@ -4,8 +4,12 @@ from shuttra.kit.geometry import box, snap, snap_up, um
 from shuttra.primitives import rings
 from shuttra.primitives.diffpair import track_height
 
-# Device kind, bulk tap and rail of each device cell
+# Device kind, bulk tap and rail of each device cell and dummy row
 CELLS = {"nmos_device": ("nmos", "p", "VSS"), "pmos_device": ("pmos", "n", "VDD")}
+DUMMY_ROWS = {"dummy_row_nmos": ("nmos", "p", "VSS"), "dummy_row_pmos": ("pmos", "n", "VDD")}
+
+# Ring cell whose tap width each bulk tap takes
+TAP_WIDTHS = {"p": "ptap_ring", "n": "nwell_ring"}
 
 
 def least_finger_width(tech):
@@ -18,8 +22,51 @@ def build(kit, params, layout, cell):
     kind, tap_kind, rail = CELLS[cell.name]
     row = tech.device_row(cell, kind, params["finger_width"], params["length"], params["fingers"])
     bottom, top = row.diffusion.bottom, row.diffusion.top
+    gate = gate_strap(tech, cell, row)
 
-    # GATE CONTACTS
+    # SOURCE AND DRAIN STRAPS
+    height = track_height(tech)
+    span = row.strips[0][0], row.strips[-1][1]
+    tracks = {"D": box(span[0], top - height, span[1], top), "S": box(span[0], bottom, span[1], bottom + height)}
+    metal2 = tech.layer(layout, "metal2")
+    for track in tracks.values():
+        cell.shapes(metal2).insert(track)
+    for index, (left, right) in enumerate(row.strips):
+        track = tracks["S" if index % 2 == 0 else "D"]
+        tech.via1(cell, snap((left + right) // 2), snap(track.center().y))
+
+    strip = bulk_tap(tech, cell, um(kit.primitives["ptap_ring"]["tap_width"]), tap_kind)
+
+    # PINS
+    tech.label(cell, "metal1", gate, "G")
+    for net, track in tracks.items():
+        tech.label(cell, "metal2", track, net)
+    tech.label(cell, "metal1", strip, rail)
+
+
+def build_dummy_row(kit, params, layout, cell):
+    tech = kit.tech
+    kind, tap_kind, rail = DUMMY_ROWS[cell.name]
+    row = tech.device_row(cell, kind, params["finger_width"], params["length"], params["fingers"])
+    gate = gate_strap(tech, cell, row)
+
+    # One metal1 plate over the strips and the gate strap puts every gate, source and drain on the rail
+    metal1 = tech.layer(layout, "metal1")
+    plate = box(min(row.strips[0][0], gate.left), row.diffusion.bottom,
+                max(row.strips[-1][1], gate.right), gate.top)
+    cell.shapes(metal1).insert(plate)
+
+    # BULK TAP
+    strip = bulk_tap(tech, cell, um(kit.primitives[TAP_WIDTHS[tap_kind]]["tap_width"]), tap_kind)
+    cell.shapes(metal1).insert(box(plate.left, strip.top, plate.right, plate.bottom))
+
+    tech.label(cell, "metal1", strip, rail)
+
+
+def gate_strap(tech, cell, row):
+    """A gate contact above every gate and one metal1 strap across them; returns the strap."""
+    layout = cell.layout()
+    top = row.diffusion.top
     y = top + tech.gate_contact_reach()
     poly = tech.layer(layout, "poly")
     landings = []
@@ -33,34 +80,20 @@ def build(kit, params, layout, cell):
     if gate.width() * gate.height() < least:
         gate = gate.enlarged(snap_up((least / gate.height() - gate.width()) / 2), 0)
     cell.shapes(tech.layer(layout, "metal1")).insert(gate)
+    return gate
 
-    # SOURCE AND DRAIN STRAPS
-    height = track_height(tech)
-    span = row.strips[0][0], row.strips[-1][1]
-    tracks = {"D": box(span[0], top - height, span[1], top), "S": box(span[0], bottom, span[1], bottom + height)}
-    metal2 = tech.layer(layout, "metal2")
-    for track in tracks.values():
-        cell.shapes(metal2).insert(track)
-    for index, (left, right) in enumerate(row.strips):
-        track = tracks["S" if index % 2 == 0 else "D"]
-        tech.via1(cell, snap((left + right) // 2), snap(track.center().y))
 
-    # BULK TAP
-    width = um(kit.primitives["ptap_ring"]["tap_width"])
-    inner = rings.clearance(tech, cell, width, tap_kind)
+def bulk_tap(tech, cell, width, kind):
+    """A tap strip of `kind` and `width` below what the cell holds, at the kit's spacing; returns the strip."""
+    inner = rings.clearance(tech, cell, width, kind)
     strip = box(inner.left, inner.bottom - width, inner.right, inner.bottom)
     inset = um(tech.rules["contact.diffusion_enclosure"])
-    tech.tap(cell, db.Region(strip), [strip.enlarged(-inset, -inset)], tap_kind)
+    tech.tap(cell, db.Region(strip), [strip.enlarged(-inset, -inset)], kind)
 
-    # One well round the device and its tap, so that no notch is left between them
-    well = tech.layer(layout, "nwell")
+    # One well round the devices and their tap, so that no notch is left between them
+    well = tech.layer(cell.layout(), "nwell")
     wells = db.Region(cell.shapes(well))
     if not wells.is_empty():
         cell.shapes(well).clear()
         cell.shapes(well).insert(wells.bbox())
-
-    # PINS
-    tech.label(cell, "metal1", gate, "G")
-    for net, track in tracks.items():
-        tech.label(cell, "metal2", track, net)
-    tech.label(cell, "metal1", strip, rail)
+    return strip

@@ -48,12 +48,12 @@ def draw(tech, cell, inner, width, kind="p"):
     }
 
 
-def least_opening(tech, width):
-    """The least side of the hole of a p+ tap loop whose strap is `width` wide, and the rule
-    that sets it. Each layer round the hole reaches into it by its own amount and must keep
+def least_opening(tech, width, kind="p"):
+    """The least side of the hole of a tap loop of `kind` whose strap is `width` wide, and
+    the rule that sets it. Each layer round the hole reaches into it by its own amount and must keep
     its space across what is left."""
     found = []
-    for role, reach, (rule, space), _ in tech.ptap_loop_rules(width):
+    for role, reach, (rule, space), _ in tech.tap_loop_rules(width, kind):
         layer = tech.roles[role]
         reason = f"the kit's {rule} space of {space:g} um across the {layer} hole"
         if reach > 0:
@@ -64,10 +64,10 @@ def least_opening(tech, width):
     return max(found, key=lambda item: item[0])
 
 
-def opening_problem(tech, width, inner_width, inner_height):
+def opening_problem(tech, width, inner_width, inner_height, kind="p"):
     """Which layers a hole of these sides leaves under the kit's least enclosed area, or None."""
     small = []
-    for role, reach, _, area in tech.ptap_loop_rules(width):
+    for role, reach, _, area in tech.tap_loop_rules(width, kind):
         if area is None:
             continue
         rule, least = area
@@ -81,8 +81,13 @@ def opening_problem(tech, width, inner_width, inner_height):
             + " and ".join(small))
 
 
-def build_ptap_ring(kit, params, layout, cell):
+# Tap kind and net of each ring cell
+CELLS = {"ptap_ring": ("p", "VSS"), "nwell_ring": ("n", "VDD")}
+
+
+def build(kit, params, layout, cell):
     tech = kit.tech
+    kind, net = CELLS[cell.name]
     inner = box(0, 0, um(params["inner_width"]), um(params["inner_height"]))
-    sides = draw(tech, cell, inner, um(params["tap_width"]))
-    tech.label(cell, "metal1", sides["bottom"], "VSS")
+    sides = draw(tech, cell, inner, um(params["tap_width"]), kind)
+    tech.label(cell, "metal1", sides["bottom"], net)

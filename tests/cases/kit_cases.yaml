@@ -121,6 +121,49 @@
   names: primitives.pmos_device.dummies
   says: unknown key
 
+- name: nwell_ring_missing
+  key: primitives.nwell_ring.inner_height
+  delete: true
+  names: primitives.nwell_ring.inner_height
+  says: missing key
+
+- name: nwell_ring_key_unknown
+  key: primitives.nwell_ring.kind
+  value: n
+  names: primitives.nwell_ring.kind
+  says: unknown key
+
+- name: dummy_row_cell_missing
+  key: primitives.dummy_row_pmos
+  delete: true
+  names: primitives.dummy_row_pmos
+  says: missing key
+
+- name: dummy_row_nmos_key_missing
+  key: primitives.dummy_row_nmos.fingers
+  delete: true
+  names: primitives.dummy_row_nmos.fingers
+  says: missing key
+
+- name: dummy_row_pmos_key_missing
+  key: primitives.dummy_row_pmos.length
+  delete: true
+  names: primitives.dummy_row_pmos.length
+  says: missing key
+
+# A dummy row's kind is fixed by its name, and it has no ring of its own
+- name: dummy_row_nmos_device_unknown
+  key: primitives.dummy_row_nmos.device
+  value: nmos
+  names: primitives.dummy_row_nmos.device
+  says: unknown key
+
+- name: dummy_row_pmos_ring_unknown
+  key: primitives.dummy_row_pmos.ring
+  value: nwell
+  names: primitives.dummy_row_pmos.ring
+  says: unknown key
+
 # The only ring type is ptap, which holds nmos devices
 - name: ring_for_other_device
   key: primitives.diffpair.device
@@ -338,6 +381,119 @@
     least: 0.78
     says: 0.775 um is below the minimum of 0.78 um, set by the two metal2 straps D and S over the diffusion
 
+# The nwell ring's least tap is the ptap ring's, one contact and its diffusion enclosure
+- name: nwell_ring_tap_width_below_minimum
+  key: primitives.nwell_ring.tap_width
+  names: primitives.nwell_ring.tap_width
+  sg13g2:
+    value: 0.295
+    least: 0.3
+    says: 0.295 um is below the minimum of 0.3 um
+  sky130:
+    value: 0.405
+    least: 0.41
+    says: 0.405 um is below the minimum of 0.41 um
+
+# SG13G2 draws no implant round an n+ loop, so its 0.36 um metal1 strap (wider than
+# 0.3 um) sets the hole by M1.e. On SKY130 the nsdm does, 0.38 + 2 * 0.125 um.
+- name: nwell_ring_inner_width_below_minimum
+  key: primitives.nwell_ring.inner_width
+  names: primitives.nwell_ring.inner_width
+  sg13g2:
+    value: 0.215
+    least: 0.22
+    says: 0.215 um is below the minimum of 0.22 um, set by the kit's M1.e space of 0.22 um across the Metal1 hole
+  sky130:
+    value: 0.625
+    least: 0.63
+    says: "0.625 um is below the minimum of 0.63 um, set by the kit's nsdm.1 space of 0.38 um across the nsdm
+      hole, where the nsdm reaches 0.125 um past the tap on each side"
+
+- name: nwell_ring_inner_height_below_minimum
+  key: primitives.nwell_ring.inner_height
+  names: primitives.nwell_ring.inner_height
+  sg13g2:
+    value: 0.215
+    least: 0.22
+    says: 0.215 um is below the minimum of 0.22 um, set by the kit's M1.e space of 0.22 um across the Metal1 hole
+  sky130:
+    value: 0.625
+    least: 0.63
+    says: "0.625 um is below the minimum of 0.63 um, set by the kit's nsdm.1 space of 0.38 um across the nsdm
+      hole, where the nsdm reaches 0.125 um past the tap on each side"
+
+# The Activ hole of an SG13G2 nwell ring holds 0.15 um2 (Act.e), 0.685 um high at the least width
+- name: nwell_ring_opening_below_the_least_height
+  kits: [sg13g2]
+  key: primitives.nwell_ring
+  value: {tap_width: 0.36, inner_width: 0.22, inner_height: 0.68}
+  names: primitives.nwell_ring
+  says: "inner_width 0.22 um by inner_height 0.68 um leaves the Activ hole 0.1496 um2, under the kit's least
+    enclosed area Act.e of 0.15 um2"
+
+- name: nwell_ring_opening_at_the_least_height
+  kits: [sg13g2]
+  key: primitives.nwell_ring
+  value: {tap_width: 0.36, inner_width: 0.22, inner_height: 0.685}
+
+- name: dummy_row_nmos_length_below_minimum
+  key: primitives.dummy_row_nmos.length
+  names: primitives.dummy_row_nmos.length
+  sg13g2:
+    value: 0.125
+    least: 0.13
+    says: 0.125 um is below the minimum of 0.13 um
+  sky130:
+    value: 0.145
+    least: 0.15
+    says: 0.145 um is below the minimum of 0.15 um
+
+- name: dummy_row_pmos_length_below_minimum
+  key: primitives.dummy_row_pmos.length
+  names: primitives.dummy_row_pmos.length
+  sg13g2:
+    value: 0.125
+    least: 0.13
+    says: 0.125 um is below the minimum of 0.13 um
+  sky130:
+    value: 0.145
+    least: 0.15
+    says: 0.145 um is below the minimum of 0.15 um
+
+# A dummy row has no metal2 straps, so its least finger is the kit's. One grid step
+# under it, SG13G2's PCell draws no contacts, and a SKY130 NMOS strip's met1 falls
+# under m1.6 before the model's 0.36 um is reached.
+- name: dummy_row_nmos_finger_width_below_minimum
+  key: primitives.dummy_row_nmos.finger_width
+  names: primitives.dummy_row_nmos.finger_width
+  sg13g2:
+    value: 0.145
+    least: 0.15
+    says: 0.145 um is under 0.3 um and no multiple of 10 nm, where the kit's PCell draws no contacts
+  sky130:
+    value: 0.36
+    least: 0.365
+    says: 0.36 um leaves a strip's met1 under the kit's least area m1.6 of 0.083 um2
+
+- name: dummy_row_pmos_finger_width_below_minimum
+  key: primitives.dummy_row_pmos.finger_width
+  names: primitives.dummy_row_pmos.finger_width
+  sg13g2:
+    value: 0.145
+    least: 0.15
+    says: 0.145 um is under 0.3 um and no multiple of 10 nm, where the kit's PCell draws no contacts
+  sky130:
+    value: 0.415
+    least: 0.42
+    says: 0.415 um is below the minimum of 0.42 um, set by the least width of sky130_fd_pr__pfet_01v8
+
+- name: dummy_row_finger_width_contacted_below_minimum
+  kits: [sg13g2]
+  key: primitives.dummy_row_nmos.finger_width
+  value: 0.14
+  names: primitives.dummy_row_nmos.finger_width
+  says: 0.14 um is below the minimum of 0.15 um, set by the least width of sg13_lv_nmos
+
 # SIZES OFF THE GRID
 # Both kits draw on a 5 nm grid; each value is 1 or 2 nm off a good one
 - name: length_off_grid
@@ -410,6 +566,60 @@
   names: primitives.pmos_device.finger_width
   says: 1.001 um is off the kit's 0.005 um grid
 
+- name: nwell_ring_tap_width_off_grid
+  key: primitives.nwell_ring.tap_width
+  names: primitives.nwell_ring.tap_width
+  sg13g2:
+    value: 0.361
+    says: 0.361 um is off the kit's 0.005 um grid
+  sky130:
+    value: 0.451
+    says: 0.451 um is off the kit's 0.005 um grid
+
+- name: nwell_ring_inner_width_off_grid
+  key: primitives.nwell_ring.inner_width
+  value: 4.001
+  names: primitives.nwell_ring.inner_width
+  says: 4.001 um is off the kit's 0.005 um grid
+
+- name: nwell_ring_inner_height_off_grid
+  key: primitives.nwell_ring.inner_height
+  value: 3.002
+  names: primitives.nwell_ring.inner_height
+  says: 3.002 um is off the kit's 0.005 um grid
+
+- name: dummy_row_nmos_length_off_grid
+  key: primitives.dummy_row_nmos.length
+  names: primitives.dummy_row_nmos.length
+  sg13g2:
+    value: 0.131
+    says: 0.131 um is off the kit's 0.005 um grid
+  sky130:
+    value: 0.151
+    says: 0.151 um is off the kit's 0.005 um grid
+
+- name: dummy_row_pmos_length_off_grid
+  key: primitives.dummy_row_pmos.length
+  names: primitives.dummy_row_pmos.length
+  sg13g2:
+    value: 0.132
+    says: 0.132 um is off the kit's 0.005 um grid
+  sky130:
+    value: 0.152
+    says: 0.152 um is off the kit's 0.005 um grid
+
+- name: dummy_row_nmos_finger_width_off_grid
+  key: primitives.dummy_row_nmos.finger_width
+  value: 1.001
+  names: primitives.dummy_row_nmos.finger_width
+  says: 1.001 um is off the kit's 0.005 um grid
+
+- name: dummy_row_pmos_finger_width_off_grid
+  key: primitives.dummy_row_pmos.finger_width
+  value: 1.002
+  names: primitives.dummy_row_pmos.finger_width
+  says: 1.002 um is off the kit's 0.005 um grid
+
 # SIZES ABOVE THE GREATEST
 # A finger may run 1 um less than the kit's latch-up distance from its tap: LU_b and
 # LU_a are 20 um on SG13G2, LU.2 and LU.3 15 um on SKY130. The diffpair's ring taps
@@ -441,6 +651,30 @@
 - name: pmos_device_finger_width_above_greatest
   key: primitives.pmos_device.finger_width
   names: primitives.pmos_device.finger_width
+  sg13g2:
+    value: 19.005
+    most: 19.0
+    says: 19.005 um is above the greatest of 19 um, where the kit's latch-up distance to the tap would be passed
+  sky130:
+    value: 14.005
+    most: 14.0
+    says: 14.005 um is above the greatest of 14 um, where the kit's latch-up distance to the tap would be passed
+
+- name: dummy_row_nmos_finger_width_above_greatest
+  key: primitives.dummy_row_nmos.finger_width
+  names: primitives.dummy_row_nmos.finger_width
+  sg13g2:
+    value: 19.005
+    most: 19.0
+    says: 19.005 um is above the greatest of 19 um, where the kit's latch-up distance to the tap would be passed
+  sky130:
+    value: 14.005
+    most: 14.0
+    says: 14.005 um is above the greatest of 14 um, where the kit's latch-up distance to the tap would be passed
+
+- name: dummy_row_pmos_finger_width_above_greatest
+  key: primitives.dummy_row_pmos.finger_width
+  names: primitives.dummy_row_pmos.finger_width
   sg13g2:
     value: 19.005
     most: 19.0
@@ -511,6 +745,20 @@
   value: 0
   least: 1
   names: primitives.pmos_device.fingers
+  says: 0 is below 1
+
+- name: dummy_row_nmos_fingers_none
+  key: primitives.dummy_row_nmos.fingers
+  value: 0
+  least: 1
+  names: primitives.dummy_row_nmos.fingers
+  says: 0 is below 1
+
+- name: dummy_row_pmos_fingers_none
+  key: primitives.dummy_row_pmos.fingers
+  value: 0
+  least: 1
+  names: primitives.dummy_row_pmos.fingers
   says: 0 is below 1
 
 # AB and ABAB, repeated along one row, leave A one unit left of B at any finger count,

@@ -63,6 +63,7 @@ class Drawn:
 
     def __init__(self, kit, cell="diffpair"):
         self.kit = kit
+        self.cell = cell
         self.tech = kit.tech
         self.layout, self.top = primitives.build(kit, cell)
         self.step = um(self.tech.grid)
@@ -78,15 +79,21 @@ class Drawn:
         self.shapes(role).insert(region)
 
     def ring_band(self):
-        """The area the ring covers (its implant loop) and the box inside it."""
-        implant = self.region("pimplant").merged()
+        """The area the ring covers (its implant loop) and the box inside it. SG13G2 draws no
+        n implant, so there the nwell ring's band is its tap loop."""
+        role = "pimplant"
+        if self.cell == "nwell_ring":
+            role = "nimplant" if "nimplant" in self.tech.roles else "tap"
+        implant = self.region(role).merged()
         loop = next(iter(implant.each()))
         hole = db.Polygon(list(loop.each_point_hole(0))).bbox()
         return implant, loop.bbox(), hole
 
-    def tap_loop(self):
-        """The ring's tap loop, its outer box and the box of its hole."""
-        loop = next(iter((self.region("tap") & self.region("pimplant")).merged().each()))
+    def tap_loop(self, kind="ptap"):
+        """The ring's tap loop of `kind`, its outer box and the box of its hole."""
+        tap = self.region("tap")
+        tap = tap & self.region("pimplant") if kind == "ptap" else tap - self.region("pimplant")
+        loop = next(iter(tap.merged().each()))
         return db.Region(loop), loop.bbox(), db.Polygon(list(loop.each_point_hole(0))).bbox()
 
     def gates(self):
@@ -107,7 +114,7 @@ class Drawn:
 
 # Every layer of a ring, from its tap up to metal1. SKY130 has li1 ("local") and mcon
 # ("local_contact") between its contacts and metal1; SG13G2 has neither.
-RING = ("tap", "pimplant", "contact", "local", "local_contact", "metal1")
+RING = ("tap", "pimplant", "nimplant", "contact", "local", "local_contact", "metal1")
 CUTS = ("contact", "local_contact")
 
 
@@ -199,15 +206,15 @@ def ring_deleted(kit, path, name="diffpair", stray_tie=False):
     return cell.write(path)
 
 
-def ring_label_away(kit, path, corner=False):
-    """The ring's B label moved from the ring to a metal1 island below it, or with `corner`
-    to an island whose upper right corner touches the ring's lower left corner."""
-    cell = Drawn(kit)
+def ring_label_away(kit, path, corner=False, name="diffpair", net="B"):
+    """The ring's `net` label moved from the ring to a metal1 island below it, or with
+    `corner` to an island whose upper right corner touches the ring's lower left corner."""
+    cell = Drawn(kit, name)
     _implant, outer, _hole = cell.ring_band()
     pin, text = cell.tech.pins["metal1"]
     labels = cell.shapes(text)
     for shape in list(labels.each()):
-        if shape.text_string == "B":
+        if shape.text_string == net:
             spot = db.Region(db.Box(shape.text_pos, shape.text_pos))
             cell.replace(pin, cell.region(pin).not_interacting(spot))
             labels.erase(shape)
@@ -218,7 +225,19 @@ def ring_label_away(kit, path, corner=False):
     else:
         island = box(outer.left, outer.bottom - 1000, outer.left + 500, outer.bottom - 500)
     cell.shapes("metal1").insert(island)
-    cell.tech.label(cell.top, "metal1", island, "B")
+    cell.tech.label(cell.top, "metal1", island, net)
+    return cell.write(path)
+
+
+def well_cut(kit, path, whole):
+    """The built nwell ring without its n-well, or unless `whole` with the well cut back to
+    the loop's hole, so that the loop lies outside it."""
+    cell = Drawn(kit, "nwell_ring")
+    well = db.Region()
+    if not whole:
+        _loop, _outer, hole = cell.tap_loop("nwell")
+        well = db.Region(hole)
+    cell.replace("nwell", well)
     return cell.write(path)
 
 

@@ -1,0 +1,2 @@
+.subckt {{ name }} VDD
+.ends
