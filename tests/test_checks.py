@@ -196,6 +196,12 @@ def test_nwell_ring_metal_away_from_its_label_fails(kit, tmp_path):
     fails(verdict(kit, path, ring), "does not reach label VDD")
 
 
+def test_nwell_ring_around_a_pmos_row_passes(kit, tmp_path):
+    result = verdict(kit, layouts.pmos_in_nwell_ring(kit, tmp_path / "nwell_ring.gds"), ring)
+    passes(result)
+    assert "around 2 gates" in result.text, result.line()
+
+
 @pytest.mark.parametrize("whole", [True, False], ids=["removed", "cut to the hole"])
 def test_nwell_ring_outside_its_well_fails(kit, tmp_path, whole):
     path = layouts.well_cut(kit, tmp_path / "nwell_ring.gds", whole)

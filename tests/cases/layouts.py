@@ -229,6 +229,19 @@ def ring_label_away(kit, path, corner=False, name="diffpair", net="B"):
     return cell.write(path)
 
 
+def pmos_in_nwell_ring(kit, path):
+    """A row of two PMOS gates inside an nwell ring labelled VDD, under the built nwell ring's name."""
+    tech = kit.tech
+    layout = tech.new_layout()
+    top = layout.create_cell(top_name(kit, "nwell_ring"))
+    tech.device_row(top, "pmos", 1.0, kit.tech.devices["pmos"]["min_length"], 2)
+    width = um(kit.primitives["nwell_ring"]["tap_width"])
+    sides = rings.draw(tech, top, rings.clearance(tech, top, width, "n"), width, "n")
+    tech.label(top, "metal1", sides["bottom"], "VDD")
+    layout.write(str(path))
+    return path
+
+
 def well_cut(kit, path, whole):
     """The built nwell ring without its n-well, or unless `whole` with the well cut back to
     the loop's hole, so that the loop lies outside it."""
