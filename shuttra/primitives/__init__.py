@@ -15,16 +15,22 @@ PARAMETERS = {
     "crosspair_pmos": {"finger_width", "length", "fingers", "pattern", "dummies", "ring"},
     "mirror_nmos": {"finger_width", "length", "fingers", "ratio", "dummies", "ring"},
     "mirror_pmos": {"finger_width", "length", "fingers", "ratio", "dummies", "ring"},
+    "nwell_ring": {"tap_width", "inner_width", "inner_height"},
+    "dummy_row_nmos": {"finger_width", "length", "fingers"},
+    "dummy_row_pmos": {"finger_width", "length", "fingers"},
 }
 BUILDERS = {
     "diffpair": diffpair.build,
-    "ptap_ring": rings.build_ptap_ring,
+    "ptap_ring": rings.build,
     "nmos_device": device.build,
     "pmos_device": device.build,
     "crosspair_nmos": crosspair.build,
     "crosspair_pmos": crosspair.build,
     "mirror_nmos": mirror.build,
     "mirror_pmos": mirror.build,
+    "nwell_ring": rings.build,
+    "dummy_row_nmos": device.build_dummy_row,
+    "dummy_row_pmos": device.build_dummy_row,
 }
 RINGS = {"ptap": "ptap_ring", "nwell": "nwell_ring"}
 
@@ -77,13 +83,22 @@ def validate(reader, cell, params, tech):
         problem = mirror.problem(fingers, ratio)
         if problem:
             reader.fail(f"{key}.{problem[0]}", problem[1])
-    elif cell == "ptap_ring":
+    elif cell in device.DUMMY_ROWS:
+        kind = device.DUMMY_ROWS[cell][0]
+        sizes = tech.devices[kind]
+        reader.length(params["length"], f"{key}.length", sizes["min_length"], grid)
+        width = reader.length(params["finger_width"], f"{key}.finger_width", sizes["min_width"], grid,
+                              tech.finger_width_problem, f"the least width of {sizes['model']}")
+        greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
+        reader.integer(params["fingers"], f"{key}.fingers", 1)
+    elif cell in rings.CELLS:
+        kind = rings.CELLS[cell][0]
         least = (um(r["contact.size"]) + 2 * um(r["contact.diffusion_enclosure"])) / 1000
         tap = um(reader.length(params["tap_width"], f"{key}.tap_width", least, grid))
-        opening, reason = rings.least_opening(tech, tap)
+        opening, reason = rings.least_opening(tech, tap, kind)
         sides = [um(reader.length(params[side], f"{key}.{side}", opening / 1000, grid, reason=reason))
                  for side in ("inner_width", "inner_height")]
-        problem = rings.opening_problem(tech, tap, *sides)
+        problem = rings.opening_problem(tech, tap, *sides, kind)
         if problem:
             reader.fail(key, problem)
 
@@ -138,15 +153,13 @@ def build(kit, cell):
 
 
 # BUILT NAMES
-# Sizes each builder reads from another primitive's entry
+# Sizes each builder reads from another primitive's entry. A cell with a ring also takes
+# the tap width of its ring type's cell.
 BORROWED = {
-    "diffpair": {"ptap_ring": ["tap_width"]},
     "nmos_device": {"ptap_ring": ["tap_width"]},
     "pmos_device": {"ptap_ring": ["tap_width"]},
-    "crosspair_nmos": {"ptap_ring": ["tap_width"]},
-    "crosspair_pmos": {"ptap_ring": ["tap_width"]},
-    "mirror_nmos": {"ptap_ring": ["tap_width"]},
-    "mirror_pmos": {"ptap_ring": ["tap_width"]},
+    "dummy_row_nmos": {"ptap_ring": ["tap_width"]},
+    "dummy_row_pmos": {"nwell_ring": ["tap_width"]},
 }
 
 TAG_DIGITS = 6
@@ -155,8 +168,12 @@ BUILT_NAME = re.compile(rf"(?P<cell>[a-z_]+)_[a-z0-9]+_[0-9a-f]{{{TAG_DIGITS}}}"
 
 def drawn_sizes(kit, cell):
     """The sizes `cell` is drawn from, its own entry and each size its builder borrows, by primitive."""
-    sizes = {cell: kit.primitives[cell]}
-    for other, keys in BORROWED.get(cell, {}).items():
+    params = kit.primitives[cell]
+    sizes = {cell: params}
+    borrowed = dict(BORROWED.get(cell, {}))
+    if params.get("ring") in RINGS:
+        borrowed[RINGS[params["ring"]]] = ["tap_width"]
+    for other, keys in borrowed.items():
         sizes[other] = {key: kit.primitives[other][key] for key in keys}
     return sizes
 
@@ -190,8 +207,8 @@ def primitive_of(name):
 
 
 # RINGS AND MATCHED DEVICES
-# Ring net of each cell: the bulk port of a primitive with a ring, VSS for the ring alone.
-RING_NETS = {"ptap_ring": ("ptap", "VSS")}
+# Ring net of each cell: the bulk port of a primitive with a ring, the rail for a ring alone.
+RING_NETS = {"ptap_ring": ("ptap", "VSS"), "nwell_ring": ("nwell", "VDD")}
 
 @dataclass(frozen=True)
 class Pair:

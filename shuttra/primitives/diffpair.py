@@ -92,7 +92,7 @@ def draw_ring(kit, cell, pair, ring):
     to the side nearer to it; returns the ring's four sides."""
     tech = kit.tech
     kind = TAP_KINDS[ring]
-    width = um(kit.primitives["ptap_ring"]["tap_width"])
+    width = rings.tap_width(kit, kind)
     inner = rings.clearance(tech, cell, width, kind)
     sides = rings.draw(tech, cell, inner, width, kind)
     metal1 = tech.layer(cell.layout(), "metal1")

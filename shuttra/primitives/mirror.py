@@ -103,7 +103,7 @@ def build(kit, params, layout, cell):
     cell.shapes(metal2).insert(box(x - half, tracks["IN"].bottom, x + half, via_y + half))
 
     # RING
-    width = um(kit.primitives["ptap_ring"]["tap_width"])
+    width = rings.tap_width(kit, tap)
     inner = rings.clearance(tech, cell, width, tap)
     sides = rings.draw(tech, cell, inner, width, kind=tap)
     for spot in landings["B"]:
