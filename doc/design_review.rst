@@ -397,8 +397,8 @@ ngspice and netgen in a scratch folder. Its ten findings follow.
      - serious
      - The crosspair's drains are named DA and DB, as the diffpair's are, so its
        ports are DA DB S B.
-     - the crosspair's schematic and view tests, with unique ports on every cell
-       (pending, shuttra:cell:crosspair)
+     - tests/test_views.py, the crosspair's subcircuit with ports DA DB S B on
+       both kits; signoff lvs of both crosspair flavours on both kits
    * - K5
      - The least ring opening taken from the spacing rules alone undersizes the
        implant and metal holes, which reach past the tap, and leaves out what the
@@ -640,3 +640,35 @@ Found while building
        opening is 0.56 µm on SG13G2, set by pSD.l.
      - tests/cases/kit_cases.yaml, the least square opening accepted and one grid
        step under refused
+   * - F21
+     - The checks took a gate to be poly over diffusion outside the p implant, which
+       also leaves out every PMOS gate. The centroid check of a PMOS mirror found
+       no row and passed without looking at its dummies.
+     - serious
+     - Device diffusion is diffusion less the p taps, the p implant outside the
+       n-well. Gates are poly over it, and rows are its regions.
+     - tests/test_checks.py, the PMOS crosspair and mirror failing with a finger
+       moved one grid step or a dummy missing
+   * - F22
+     - The mirror's two devices share their gate net IN, so a centroid check that
+       names devices by their gate nets cannot tell them apart.
+     - minor
+     - A mirror's gate belongs to the device whose drain strip lies beside it, IN
+       or OUT. A gate between an IN and an OUT drain fails.
+     - tests/test_checks.py, a gate between both drains failing and a mirror one
+       finger off its ratio failing
+   * - F23
+     - Every terminal of the NMOS dummy row and its p+ tap are on VSS, which is
+       also the substrate, so signoff's pex finds its wiring resistors and 0 fF and
+       fails the cell on both kits. The PMOS row passes with its n-well's
+       capacitance.
+     - minor
+     - None in the drawing, since the cell has one net by its purpose. The item
+       stands open with a tool reason.
+     - pending, comparator-*:pex:dummy_row_nmos_*
+   * - F24
+     - A SKY130 LEF without li1 left the cells' li1 under no PIN or OBS, and
+       signoff's lef check failed every cell on cover.
+     - minor
+     - The LEF writer covers every routing layer the kit names, li1 on SKY130.
+     - signoff lef on every cell of both kits; tests/test_lef.py

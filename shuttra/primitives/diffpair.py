@@ -71,20 +71,26 @@ def draw_row(kit, cell, device, params, order):
         cell.shapes(metal1).insert(strap)
         straps[net] = strap
 
-    # SOURCE AND DRAIN STRAPS
+    tracks = draw_tracks(tech, cell, row, order, strips_net)
+    return Pair(row, straps, tracks, landings["B"])
+
+
+def draw_tracks(tech, cell, row, order, strips_net):
+    """Metal2 tracks of the nets in `order` spread over the row's diffusion from the top down,
+    each strip landing on its net's track by a via1; returns the tracks by net."""
+    bottom, top = row.diffusion.bottom, row.diffusion.top
     height = track_height(tech)
-    spread = (top - bottom - 3 * height) // 2
+    spread = (top - bottom - len(order) * height) // (len(order) - 1)
     tracks = {}
     for i, net in enumerate(order):
         y1 = top - i * (height + spread)
         tracks[net] = box(row.strips[0][0], snap(y1 - height), row.strips[-1][1], snap(y1))
-    metal2 = tech.layer(layout, "metal2")
-    for net, track in tracks.items():
+    metal2 = tech.layer(cell.layout(), "metal2")
+    for track in tracks.values():
         cell.shapes(metal2).insert(track)
     for (left, right), net in zip(row.strips, strips_net):
-        track = tracks[net]
-        tech.via1(cell, snap((left + right) // 2), snap(track.center().y))
-    return Pair(row, straps, tracks, landings["B"])
+        tech.via1(cell, snap((left + right) // 2), snap(tracks[net].center().y))
+    return tracks
 
 
 def draw_ring(kit, cell, pair, ring):

@@ -1,8 +1,7 @@
 import klayout.db as db
 
 from shuttra.kit.geometry import box, snap, um
-from shuttra.primitives import rings
-from shuttra.primitives.diffpair import track_height
+from shuttra.primitives import diffpair, rings
 from shuttra.primitives.patterns import FINGERS_PER_UNIT
 
 # Device kind and tap kind of each flavour
@@ -62,7 +61,7 @@ def build(kit, params, layout, cell):
     kind, tap = FLAVOURS[cell.name]
     gates_net, strips_net = nets(params["fingers"], params["ratio"], params["dummies"])
     row = tech.device_row(cell, kind, params["finger_width"], params["length"], len(gates_net))
-    bottom, top = row.diffusion.bottom, row.diffusion.top
+    top = row.diffusion.top
 
     # GATE CONTACTS
     y = top + tech.gate_contact_reach()
@@ -82,25 +81,15 @@ def build(kit, params, layout, cell):
     cell.shapes(metal1).insert(gate)
 
     # SOURCE AND DRAIN STRAPS
-    height = track_height(tech)
-    gap = (top - bottom - 3 * height) // 2
-    tracks = {}
-    for i, net in enumerate(TRACKS):
-        y1 = top - i * (height + gap)
-        tracks[net] = box(row.strips[0][0], snap(y1 - height), row.strips[-1][1], snap(y1))
-    metal2 = tech.layer(layout, "metal2")
-    for track in tracks.values():
-        cell.shapes(metal2).insert(track)
-    for (left, right), net in zip(row.strips, strips_net):
-        tech.via1(cell, snap((left + right) // 2), snap(tracks[net].center().y))
+    tracks = diffpair.draw_tracks(tech, cell, row, TRACKS, strips_net)
 
     # DIODE CONNECTION
     # The gate strap meets the IN track at the middle strip, so the row stays mirrored
     left, right = row.strips[len(row.strips) // 2]
     x = snap((left + right) // 2)
     tech.via1(cell, x, via_y)
-    half = height // 2
-    cell.shapes(metal2).insert(box(x - half, tracks["IN"].bottom, x + half, via_y + half))
+    half = diffpair.track_height(tech) // 2
+    cell.shapes(tech.layer(layout, "metal2")).insert(box(x - half, tracks["IN"].bottom, x + half, via_y + half))
 
     # RING
     width = rings.tap_width(kit, tap)

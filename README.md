@@ -5,9 +5,11 @@ clocked comparator (a preamplifier ahead of a StrongARM latch) that is the unit
 cell of the 3-bit flash and the 31-comparator search tree of a 1 GS/s subranging
 quantizer. One description lands on IHP SG13G2 and on SKY130.
 
-Both kits carry the same four cells, drawn by the same primitive code: diffpair,
-ptap_ring and a test cell for each device type (nmos_device, pmos_device). They are
-drawn, checked and run through signoff on both kits. The comparator exists as a
+Both kits carry the same cells, drawn by the same primitive code: every primitive of
+the plan (diffpair, crosspair and mirror in NMOS and PMOS flavours, ptap_ring,
+nwell_ring and dummy_row in both flavours) and a test cell for each device type
+(nmos_device, pmos_device). They are drawn, checked and run through signoff on both
+kits, with a LEF view of each. The comparator exists as a
 schematic on both kits, measured by signoff at every corner with its op, offset,
 delay and decide benches. Everything else of the plan stands in signoff/pending with
 its reason.
@@ -26,7 +28,7 @@ make test   # the tests: pytest, then make check on every kit
 
 | Command | Result |
 |---|---|
-| `make views KIT=sky130` | build/sky130/gds/NAME.gds and build/sky130/spice/NAME.spice for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches. NAME joins the cell, the kit and a tag of the cell's sizes, as in diffpair_sky130_c41d86. A failed build leaves no views in build/sky130 |
+| `make views KIT=sky130` | build/sky130/gds/NAME.gds, build/sky130/spice/NAME.spice and build/sky130/lef/NAME.lef for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches. NAME joins the cell, the kit and a tag of the cell's sizes, as in diffpair_sky130_c41d86. A failed build leaves no views in build/sky130 |
 | `make extract KIT=sky130` | the netlists that `signoff extract` writes from the built layouts, moved to build/sky130/extracted |
 | `make check KIT=sky130` | builds and extracts every kit, then the ring, centroid and topology checks |
 | `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml` |
@@ -66,7 +68,7 @@ netlists that the topology check compares.
 | kits | one YAML file per kit with its path, specification, limits and primitive sizes |
 | shuttra/kit | loading and refusing bad kit files, layers, rules and devices of each kit (sg13g2.py, sky130.py) |
 | shuttra/primitives | diffpair, ptap_ring, the device test cells, the common-centroid patterns |
-| shuttra/views | GDS and SPICE writers (`python -m shuttra.views`) |
+| shuttra/views | GDS, SPICE and LEF writers (`python -m shuttra.views`) |
 | shuttra/checks | ring, centroid and topology checks (`python -m shuttra.checks`) |
 | shuttra/cells | the comparator's sizes as the loader reads them |
 | shuttra/bench | bench rendering, our own complete decks, hand figures, and the measurements read from waveforms (`python3 -m shuttra.bench`) |
@@ -101,6 +103,10 @@ tests/test_sky130_rules.py holds each to the kit's KLayout deck or Magic technol
 | ptap_ring | VSS | closed p+ tap loop, contacted all round, strapped in metal1 |
 | nmos_device | D G S VSS | one multi-finger nmos, gate contacts strapped in metal1, D and S straps in metal2, a p+ tap strip on VSS |
 | pmos_device | D G S VDD | one multi-finger pmos in its n-well, straps as nmos_device, an n+ tap strip on VDD |
+| crosspair_nmos, crosspair_pmos | DA DB S B | the diffpair's row, tracks DB, S and DA, with A's gate on DB and B's gate on DA by vias at mirrored places, inside a ptap or nwell ring on B |
+| mirror_nmos, mirror_pmos | IN OUT S B | the reference's fingers in the middle of the row and the output's k times as many split equally on both sides, the reference diode-connected at the middle strip, one dummy at each end, inside a ptap or nwell ring on B |
+| nwell_ring | VDD | closed n+ tap loop in an n-well that covers its hole, contacted all round, strapped in metal1 |
+| dummy_row_nmos, dummy_row_pmos | VSS or VDD | a row of devices whose gates, sources and drains lie under one metal1 plate tied to the bulk tap strip |
 
 The device test cells exist so that every device we draw passes DRC (the kit's
 KLayout deck, and Magic's full rules on SKY130), LVS and extraction alone.
@@ -111,11 +117,12 @@ The loader refuses sizes that the drawing cannot keep legal, naming the file and
   the diffpair, two in a device cell), and not narrower than the kit's device.
 - A finger ends at most the kit's latch-up distance less 1 um from its tap, and the
   diffpair's ring taps both of its ends.
-- The diffpair's pattern, repeated along the row, puts both devices' centroids on
-  one place, and its ring type holds its device type (ptap for nmos).
+- The diffpair's and crosspair's pattern, repeated along the row, puts both devices'
+  centroids on one place, and a mirror's fingers and ratio leave a row that does.
+  Each ring type holds its device type (ptap for nmos, nwell for pmos).
 - A ring's opening keeps the kit's spacing across its hole on every layer the loop
   draws, each counted with its reach past the tap, and on SG13G2 the enclosed-area
-  rules of active and pSD too. The least opening is 0.37 um a side and 0.56 um
+  rules of active and pSD too. The least ptap opening is 0.37 um a side and 0.56 um
   square on SG13G2, and 0.63 um on SKY130.
 - The specification's limits, supplies and temperatures equal the locked limits,
   row by row and corner by corner.
@@ -130,10 +137,13 @@ above.
 
 The ring check finds one closed tap loop round every gate, with its metal1 strap
 closed round the same hole, every cut layer between them present, and the strap on
-the net of the ring's label. Pieces that touch only at a corner are not joined. The
-centroid check requires the gate-area centroids of the pair to coincide exactly and
-their gate areas to be equal, every gate of the pair to have one size, and a dummy at
-both ends of every row. Both checks read the named cell wherever it sits in a GDS
+the net of the ring's label. An nwell ring's loop must also lie in its n-well. Pieces
+that touch only at a corner are not joined. The centroid check requires the
+gate-area centroids of the pair to coincide exactly, device B's gate area to be
+exactly its ratio times A's (1 for the diffpair and crosspair, k for the mirror),
+every gate of the pair to have one size, and a dummy at both ends of every row. It
+tells the pair's devices apart by their gate nets, or for the mirror, whose gates
+share IN, by the net of the drain strip beside each gate. Both checks read the named cell wherever it sits in a GDS
 file, and flatten a copy of it alone.
 
 The topology check holds each cell's schematic on one kit equal to its twin's on the
@@ -141,6 +151,12 @@ other as a graph of n and p devices, with parallel fingers merged and shorted du
 dropped, and does the same for the netlists that `signoff extract` writes from the
 layouts. `signoff extract` writes build/extracted/CELL.spice for either kit, so
 `make extract` moves each kit's netlists to build/KIT/extracted.
+
+Each cell's LEF is a CLASS BLOCK macro of the cell's box. It has a PIN for each
+labelled net, made of the metal its label sits on, and OBS for the rest of the metal
+(Metal1 and Metal2 on SG13G2, li1, met1 and met2 on SKY130). VDD is POWER, VSS is
+GROUND, and a ring's bulk net takes the use of the rail its devices sit on. signoff's
+lef check judges every cell's LEF.
 
 Each cell's area is the `area_um2` figure of its signoff run, and `.ci/run` prints
 both runs' verdicts and signoff/pending at its end.
