@@ -78,7 +78,7 @@ def validate(reader, cell, params, tech):
         greatest(reader, f"{key}.finger_width", width, latchup_reach(tech, kind))
         reader.integer(params["fingers"], f"{key}.fingers", 1)
     elif cell in mirror.FLAVOURS:
-        fingers = matched_sizes(reader, key, params, mirror.FLAVOURS[cell][0], tech, STRAPS[cell])
+        fingers = matched_sizes(reader, key, params, mirror.FLAVOURS[cell], tech, STRAPS[cell])
         ratio = reader.integer(params["ratio"], f"{key}.ratio", 1)
         problem = mirror.problem(fingers, ratio)
         if problem:
@@ -208,7 +208,7 @@ def primitive_of(name):
 
 # RINGS AND MATCHED DEVICES
 # Ring net of each cell: the bulk port of a primitive with a ring, the rail for a ring alone.
-RING_NETS = {"ptap_ring": ("ptap", "VSS"), "nwell_ring": ("nwell", "VDD")}
+RING_NETS = {cell: (ring, rings.CELLS[cell][1]) for ring, cell in RINGS.items()}
 
 @dataclass(frozen=True)
 class Pair:

@@ -86,11 +86,5 @@ def bulk_tap(tech, cell, width, kind):
     strip = box(inner.left, inner.bottom - width, inner.right, inner.bottom)
     inset = um(tech.rules["contact.diffusion_enclosure"])
     tech.tap(cell, db.Region(strip), [strip.enlarged(-inset, -inset)], kind)
-
-    # One well round the devices and their tap, so that no notch is left between them
-    well = tech.layer(cell.layout(), "nwell")
-    wells = db.Region(cell.shapes(well))
-    if not wells.is_empty():
-        cell.shapes(well).clear()
-        cell.shapes(well).insert(wells.bbox())
+    rings.one_well(tech, cell)
     return strip

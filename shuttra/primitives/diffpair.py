@@ -12,7 +12,7 @@ TAP_KINDS = {"ptap": "p", "nwell": "n"}
 
 @dataclass
 class Pair:
-    """A drawn row of a matched pair: the row, the metal1 gate straps GA and GB, the metal2
+    """A drawn row of a matched pair: the row, its metal1 gate straps by net, the metal2
     tracks by net and the metal1 landings of the dummy gates."""
 
     row: object

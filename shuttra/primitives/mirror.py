@@ -1,11 +1,9 @@
-import klayout.db as db
-
 from shuttra.kit.geometry import box, snap, um
 from shuttra.primitives import diffpair, rings
 from shuttra.primitives.patterns import FINGERS_PER_UNIT
 
-# Device kind and tap kind of each flavour
-FLAVOURS = {"mirror_nmos": ("nmos", "p"), "mirror_pmos": ("pmos", "n")}
+# Device kind of each flavour
+FLAVOURS = {"mirror_nmos": "nmos", "mirror_pmos": "pmos"}
 
 # Drain tracks of the reference and the output, top to bottom with the source between them
 TRACKS = ["IN", "S", "OUT"]
@@ -58,7 +56,7 @@ def nets(fingers, ratio, dummies):
 
 def build(kit, params, layout, cell):
     tech = kit.tech
-    kind, tap = FLAVOURS[cell.name]
+    kind = FLAVOURS[cell.name]
     gates_net, strips_net = nets(params["fingers"], params["ratio"], params["dummies"])
     row = tech.device_row(cell, kind, params["finger_width"], params["length"], len(gates_net))
     top = row.diffusion.top
@@ -92,21 +90,8 @@ def build(kit, params, layout, cell):
     cell.shapes(tech.layer(layout, "metal2")).insert(box(x - half, tracks["IN"].bottom, x + half, via_y + half))
 
     # RING
-    width = rings.tap_width(kit, tap)
-    inner = rings.clearance(tech, cell, width, tap)
-    sides = rings.draw(tech, cell, inner, width, kind=tap)
-    for spot in landings["B"]:
-        if spot.center().x < row.diffusion.center().x:
-            cell.shapes(metal1).insert(box(inner.left - width // 2, spot.bottom, spot.right, spot.top))
-        else:
-            cell.shapes(metal1).insert(box(spot.left, spot.bottom, inner.right + width // 2, spot.top))
-
-    # The row's well and the ring's become one box, leaving no notch between them
-    well = tech.layer(layout, "nwell")
-    wells = db.Region(cell.shapes(well))
-    if not wells.is_empty():
-        cell.shapes(well).clear()
-        cell.shapes(well).insert(wells.bbox())
+    sides = diffpair.draw_ring(kit, cell, diffpair.Pair(row, {"IN": gate}, tracks, landings["B"]), params["ring"])
+    rings.one_well(tech, cell)
 
     # PINS
     for net, track in tracks.items():

@@ -48,6 +48,16 @@ def draw(tech, cell, inner, width, kind="p"):
     }
 
 
+def one_well(tech, cell):
+    """The cell's n-well shapes replaced by their bounding box, so that no notch is left
+    between the devices' well and their tap's."""
+    well = tech.layer(cell.layout(), "nwell")
+    wells = db.Region(cell.shapes(well))
+    if not wells.is_empty():
+        cell.shapes(well).clear()
+        cell.shapes(well).insert(wells.bbox())
+
+
 def least_opening(tech, width, kind="p"):
     """The least side of the hole of a tap loop of `kind` whose strap is `width` wide, and
     the rule that sets it. Each layer round the hole reaches into it by its own amount and must keep
