@@ -86,6 +86,10 @@ def bench(*arguments, **options):
     return waveform(signals(*arguments, **options))
 
 
+def without(wave, column):
+    return measure.Waveform({name: values for name, values in wave.columns.items() if name != column}, wave.name)
+
+
 def wrdata(wave):
     """Lines of the waveform in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
     names = list(wave.columns)
@@ -276,11 +280,64 @@ def test_command_prints_the_figure(tmp_path):
     assert name == "delay_ps" and float(value) == pytest.approx(300.0, abs=0.5)
 
 
-def test_command_reports_a_garbled_file(tmp_path):
-    path = write(tmp_path / "decide.txt", garble(wrdata(bench([200, -1], [1, -1])), 3, "1.2e+0x"))
-    done = run("decide", path)
+def written(folder, name):
+    """Synthetic files of a bench under its default names."""
+    files = {
+        "decide": {"decide.txt": lambda: bench([200, -1], [1, -1])},
+        "energy": {"energy.txt": lambda: metered(ENERGY_RESULTS),
+                   "energy_1ghz.txt": lambda: metered(ENERGY_RESULTS, supply_ua=100, clock_ff=20)},
+        "overdrive": {"overdrive.txt": lambda: overdriven(OVERDRIVE_DELAYS)},
+        "kickback": {"kickback.txt": lambda: driven(9, {("v(inp)", 3.5 * PERIOD + 50e-12): 4,
+                                                        ("v(inn)", 5.5 * PERIOD + 50e-12): -2.5}),
+                     "kickback_10mv.txt": lambda: driven(9, {("v(inp)", 4.5 * PERIOD + 50e-12): 3,
+                                                             ("v(inn)", 4.5 * PERIOD + 50e-12): -3}, held_mv=10),
+                     "kickback_100mv.txt": lambda: driven(9, {("v(inn)", 2.5 * PERIOD + 50e-12): 2}, held_mv=100)},
+    }[name]
+    return [write(folder / file, wrdata(make())) for file, make in files.items()]
+
+
+# The second energy file doubles both currents at the same period, so its figures are twice the first's
+PRINTED = {
+    "energy": {"energy_fj": 134.4, "energy_clock_fj": 14.4, "output_toggles": 5,
+               "energy_1ghz_fj": 268.8, "energy_clock_1ghz_fj": 28.8, "output_toggles_1ghz": 5,
+               "review_energy_fj": 143},
+    "overdrive": {"delay_100uv_ps": 420, "delay_1mv_ps": 250, "delay_10mv_ps": 190, "delay_100mv_ps": 120},
+    "kickback": {"kickback_mv": 4, "kickback_differential_mv": 6},
+}
+
+
+@pytest.mark.parametrize("name", PRINTED)
+def test_command_prints_the_figures_of_a_bench(tmp_path, name):
+    written(tmp_path, name)
+    done = run(name, folder=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if "_note: " not in line)
+    assert list(printed) == list(PRINTED[name])
+    assert {figure: float(value) for figure, value in printed.items()} == pytest.approx(PRINTED[name], rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["decide", "energy", "overdrive", "kickback"])
+def test_command_reports_a_garbled_file(tmp_path, name):
+    paths = written(tmp_path, name)
+    write(paths[-1], garble(paths[-1].read_text().splitlines(), 3, "1.2e+0x"))
+    done = run(name, *paths)
     assert done.returncode == 2
-    assert done.stdout.startswith("error: ") and " = " not in done.stdout
+    assert done.stdout.startswith("error: ") and "line 4: not numbers" in done.stdout and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("name", ["energy", "overdrive", "kickback"])
+def test_command_reports_a_missing_file(tmp_path, name):
+    paths = written(tmp_path, name)
+    paths[-1].unlink()
+    done = run(name, *paths)
+    assert done.returncode == 2
+    assert done.stdout.startswith("error: ") and "no such file" in done.stdout and " = " not in done.stdout
+
+
+def test_command_energy_refuses_one_file(tmp_path):
+    done = run("energy", written(tmp_path, "energy")[0])
+    assert done.returncode == 2
+    assert done.stdout.startswith("error: energy reads 2 files") and " = " not in done.stdout
 
 
 def test_command_reads_the_default_name_in_the_signoff_folder(tmp_path):
@@ -324,3 +381,228 @@ def test_regeneration_gives_the_time_constant(tau):
 def test_regeneration_fails_when_the_nodes_never_part():
     with pytest.raises(BenchError, match="never part by 20 mV"):
         measure.regeneration_ps(latch(5000.0))
+
+
+# ENERGY
+
+# Decisions 1 and 10 raise an output outside the measured periods, and 2 to 9 raise one at
+# each change of result, five times
+ENERGY_RESULTS = [1, -1, 1, 1, -1, 1, -1, -1, -1, 1, -1]
+
+
+def metered(results, supply_ua=50, clock_ff=10, other_ua=250, high_fc=0.0, low_fc=0.0):
+    """The energy bench of one decision a period, with the currents of both sources.
+
+    ngspice writes a source's current as negative while it delivers charge. The supply gives
+    supply_ua over the measured periods, 2 to 10 periods in, and other_ua before and after
+    them. The clock source charges clock_ff on each rising edge and takes the charge back on
+    the falling one, as a triangle of current under each edge. It also gives high_fc as a
+    triangle 300 ps into each high phase, and low_fc 300 ps into each low phase.
+    """
+    found = signals(results, results)
+
+    supply = [(0.0, -other_ua * 1e-6)]
+    move(supply, 1.75 * PERIOD, -supply_ua * 1e-6)
+    move(supply, 10.25 * PERIOD, -other_ua * 1e-6)
+    found["i(vdd)"] = supply
+
+    clock = [(0.0, 0.0)]
+    for (start, before), (end, after) in zip(found["v(clk)"], found["v(clk)"][1:]):
+        if after != before:
+            peak = -2 * clock_ff * 1e-15 * (after - before) / (end - start)
+            clock += [(start, 0.0), ((start + end) / 2, peak), (end, 0.0)]
+            charge = high_fc if after > before else low_fc
+            middle = end + 300e-12
+            clock += [(middle - EDGE / 2, 0.0), (middle, -2 * charge * 1e-15 / EDGE), (middle + EDGE / 2, 0.0)]
+    found["i(vclk)"] = clock
+    return waveform(found)
+
+
+# 50 uA for 2 ns at 1.2 V is 120 fJ a period, and 10 fF charged to 1.2 V draws 14.4 fJ
+def test_energy_of_known_charges():
+    values = measure.energy(metered(ENERGY_RESULTS)).values
+    assert values["energy_fj"] == pytest.approx(120 + 14.4, rel=1e-6)
+    assert values["energy_clock_fj"] == pytest.approx(14.4, rel=1e-6)
+
+
+# Charge the clock source gives while CLK is high counts, as a driver's pull-up gives it, and
+# charge in the low phase does not. 5 fC at 1.2 V is 6 fJ.
+@pytest.mark.parametrize("high_fc, low_fc, clock_fj", [(5, 0, 20.4), (0, 5, 14.4), (-5, -5, 8.4)])
+def test_energy_counts_the_clock_charge_while_high(high_fc, low_fc, clock_fj):
+    values = measure.energy(metered(ENERGY_RESULTS, high_fc=high_fc, low_fc=low_fc)).values
+    assert values["energy_clock_fj"] == pytest.approx(clock_fj, rel=1e-6)
+    assert values["energy_fj"] == pytest.approx(120 + clock_fj, rel=1e-6)
+
+
+def test_energy_counts_output_rises_in_the_measured_periods():
+    assert measure.energy(metered(ENERGY_RESULTS)).values["output_toggles"] == 5
+
+
+def test_energy_with_nine_pulses_is_a_bench_error():
+    with pytest.raises(BenchError, match="9 clock pulses, 10 needed"):
+        measure.energy(metered(ENERGY_RESULTS[:9]))
+
+
+def test_energy_without_the_clock_current_is_a_bench_error():
+    with pytest.raises(BenchError, match=r"no column i\(vclk\)"):
+        measure.energy(without(metered(ENERGY_RESULTS), "i(vclk)"))
+
+
+# OVERDRIVE
+
+# Positive then negative delays at 0.1, 1, 10 and 100 mV
+OVERDRIVE_DELAYS = [(420, 310), (250, 240), (180, 190), (120, 110)]
+OVERDRIVE_WORST = {"delay_100uv_ps": 420, "delay_1mv_ps": 250, "delay_10mv_ps": 190, "delay_100mv_ps": 120}
+
+
+def overdriven(delays_ps, sizes_mv=measure.OVERDRIVES_MV, wrong=(), dropped=()):
+    """The overdrive bench, each size of each sign marked after 200 mV of the other sign.
+
+    delays_ps holds the positive and negative delays of each size. Unmarked decisions take
+    600 ps, longer than any marked one, the decisions numbered in `wrong` give the wrong
+    result, and those in `dropped` give the right one and lose it in the low phase after.
+    """
+    inputs, delays = [], []
+    for size, pair in zip(sizes_mv, delays_ps):
+        for sign, delay_ps in zip((1, -1), pair):
+            inputs += [-200 * sign, size * sign]
+            delays += [600, delay_ps]
+    results = [(-1 if index in wrong else 1) * (1 if level > 0 else -1) for index, level in enumerate(inputs)]
+    held = [-result if index in dropped else result for index, result in enumerate(results)]
+    return bench(inputs, results, delays_ps=delays, marks=[0, 1] * (len(inputs) // 2), held=held)
+
+
+@pytest.mark.parametrize("positive, negative", [(420, 310), (310, 420)])
+def test_overdrive_is_the_worse_sign(positive, negative):
+    wave = overdriven([(positive, negative)] + OVERDRIVE_DELAYS[1:])
+    assert measure.overdrive(wave).values == pytest.approx(OVERDRIVE_WORST, abs=0.5)
+
+
+@pytest.mark.parametrize("factor", [1.015, 0.985])
+def test_overdrive_refuses_an_input_off_its_overdrive(factor):
+    with pytest.raises(BenchError, match="none of the overdrives 0.1, 1, 10, 100 mV"):
+        measure.overdrive(overdriven(OVERDRIVE_DELAYS, sizes_mv=(0.1, 1, 10 * factor, 100)))
+
+
+@pytest.mark.parametrize("factor", [1.005, 0.995])
+def test_overdrive_accepts_an_input_near_its_overdrive(factor):
+    wave = overdriven(OVERDRIVE_DELAYS, sizes_mv=(0.1, 1, 10 * factor, 100))
+    assert measure.overdrive(wave).values == pytest.approx(OVERDRIVE_WORST, abs=0.5)
+
+
+# Decision 5 is +1 mV after -200 mV, so a wrong result leaves OUTP low
+def test_overdrive_fails_where_the_output_never_rises():
+    lines = measure.overdrive(overdriven(OVERDRIVE_DELAYS, wrong=[5])).lines()
+    assert lines[:4] == ["delay_100uv_ps = 420", "delay_1mv_ps = failed", "delay_10mv_ps = 190", "delay_100mv_ps = 120"]
+    assert lines[4:] == ["overdrive_note: decision 5 at 11.00 ns did not rise on v(outp), input +1.000 mV"]
+
+
+# Decision 7 is -1 mV after +200 mV. OUTN rises and falls again before the next rising edge.
+def test_overdrive_fails_where_the_decision_is_not_held():
+    lines = measure.overdrive(overdriven(OVERDRIVE_DELAYS, dropped=[7])).lines()
+    assert lines[:4] == ["delay_100uv_ps = 420", "delay_1mv_ps = failed", "delay_10mv_ps = 190", "delay_100mv_ps = 120"]
+    assert lines[4:] == ["overdrive_note: decision 7 at 15.00 ns held +1 at 16.975 ns, input -1.000 mV"]
+
+
+# The high phase ends 1000 ps after each rising edge
+@pytest.mark.parametrize("delay, late", [(1200, ["overdrive_note: decision 1 at 3.00 ns settled 200 ps after the "
+                                                  "falling clock edge, input +0.100 mV"]), (990, [])])
+def test_overdrive_notes_a_decision_settling_after_the_falling_edge(delay, late):
+    figures = measure.overdrive(overdriven([(delay, 310)] + OVERDRIVE_DELAYS[1:]))
+    assert figures.values == pytest.approx(OVERDRIVE_WORST | {"delay_100uv_ps": delay}, abs=0.5)
+    assert figures.lines()[4:] == late
+
+
+def test_overdrive_names_a_fraction_of_a_millivolt():
+    assert [measure.overdrive_name(value) for value in (0.25, 0.1, 1, 1.5, 100)] == [
+        "delay_250uv_ps", "delay_100uv_ps", "delay_1mv_ps", "delay_1p5mv_ps", "delay_100mv_ps"]
+
+
+def test_overdrive_fails_without_a_marked_decision_at_an_overdrive():
+    figures = measure.overdrive(overdriven(OVERDRIVE_DELAYS[:3], sizes_mv=(0.1, 1, 10)))
+    assert figures.values["delay_10mv_ps"] == pytest.approx(190, abs=0.5)
+    assert figures.values["delay_100mv_ps"] is None
+    assert figures.notes == ["no marked decision at 100 mV"]
+
+
+def test_overdrive_without_a_mark_is_a_bench_error():
+    with pytest.raises(BenchError, match=r"no column v\(mark\)"):
+        measure.overdrive(without(overdriven(OVERDRIVE_DELAYS), "v(mark)"))
+
+
+# KICKBACK
+
+def kick(points, time, volts):
+    """Add a spike of `volts` at `time` on a flat stretch of `points`, one edge wide at its foot."""
+    base = sampled(points, time)
+    points += [(time - EDGE / 2, base), (time, base + volts), (time + EDGE / 2, base)]
+    points.sort()
+
+
+def driven(count, kicks_mv, held_mv=None):
+    """The kickback bench of `count` periods, 1 mV changing sign every period, or held_mv held.
+
+    The inputs follow their drives except for a spike of kicks_mv[(side, time)] on INP or INN.
+    """
+    inputs = [1 if period % 2 else -1 for period in range(count)] if held_mv is None else [held_mv] * count
+    found = signals(inputs, [1 if level > 0 else -1 for level in inputs])
+    found["v(drive_p)"] = list(found["v(inp)"])
+    found["v(drive_n)"] = list(found["v(inn)"])
+    for (side, time), size_mv in kicks_mv.items():
+        kick(found[side], time, size_mv * 1e-3)
+    return waveform(found)
+
+
+@pytest.mark.parametrize("inp_mv, inn_mv", [(4, -2.5), (-4, 2.5), (2.5, -4), (-2.5, 4)])
+def test_kickback_is_the_largest_excursion(inp_mv, inn_mv):
+    wave = driven(9, {("v(inp)", 3.5 * PERIOD + 50e-12): inp_mv, ("v(inn)", 5.5 * PERIOD + 50e-12): inn_mv})
+    assert measure.kickback(wave).values == pytest.approx({"kickback_mv": 4, "kickback_differential_mv": 4}, abs=1e-6)
+
+
+@pytest.mark.parametrize("inp_mv, inn_mv, differential_mv", [(3, -2, 5), (-3, 2, 5), (3, 2, 1)])
+def test_kickback_differential_of_kicks_together(inp_mv, inn_mv, differential_mv):
+    time = 4.5 * PERIOD + 50e-12
+    wave = driven(9, {("v(inp)", time): inp_mv, ("v(inn)", time): inn_mv})
+    expected = {"kickback_mv": 3, "kickback_differential_mv": differential_mv}
+    assert measure.kickback(wave).values == pytest.approx(expected, abs=1e-6)
+
+
+# The span runs from the falling edge at 1 period to the one at 9
+@pytest.mark.parametrize("first_mv, last_mv", [(-1.5, 1), (-1, 1.5)])
+def test_kickback_leaves_out_the_settling_period_and_after(first_mv, last_mv):
+    wave = driven(10, {("v(inp)", 0.95 * PERIOD): 9, ("v(inn)", 9 * PERIOD + 50e-12): -9,
+                       ("v(inn)", PERIOD + 50e-12): first_mv, ("v(inp)", 9 * PERIOD - 50e-12): last_mv})
+    assert measure.kickback(wave).values["kickback_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+# A held 100 mV puts the sources 100 mV apart, so subtracting the common mode or the other
+# source from an input is 50 mV or 100 mV off
+def test_kickback_subtracts_each_input_its_own_source():
+    wave = driven(9, {("v(inn)", 6.5 * PERIOD + 50e-12): 2}, held_mv=100)
+    assert measure.kickback(wave).values == pytest.approx({"kickback_mv": 2, "kickback_differential_mv": 2}, abs=1e-6)
+
+
+# The worst run of each figure, whichever run comes first
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_kickbacks_take_the_worst_run_of_each_figure(order):
+    time = 4.5 * PERIOD + 50e-12
+    runs = [driven(9, {("v(inp)", time): 5, ("v(inn)", time): 4}),
+            driven(9, {("v(inp)", time): 3, ("v(inn)", time): -3}, held_mv=10)]
+    figures = measure.kickbacks([runs[index] for index in order])
+    assert figures.values == pytest.approx({"kickback_mv": 5, "kickback_differential_mv": 6}, abs=1e-6)
+    assert len(figures.notes) == 2
+
+
+def test_kickbacks_without_a_run_are_a_bench_error():
+    with pytest.raises(BenchError, match="no kickback run"):
+        measure.kickbacks([])
+
+
+def test_kickback_one_falling_edge_short_is_a_bench_error():
+    with pytest.raises(BenchError, match="8 falling clock edges, 9 needed"):
+        measure.kickback(driven(8, {}))
+
+
+def test_kickback_without_a_drive_is_a_bench_error():
+    with pytest.raises(BenchError, match=r"no column v\(drive_p\)"):
+        measure.kickback(without(driven(9, {}), "v(drive_p)"))

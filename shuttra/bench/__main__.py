@@ -4,12 +4,15 @@ from pathlib import Path
 
 from shuttra.bench import measure
 
-USAGE = "usage: python3 -m shuttra.bench {delay,decide,offset} [FILES...]"
 DEFAULTS = {
     "delay": ["delay.txt"],
     "decide": ["decide.txt"],
     "offset": ["offset1.txt", "offset2.txt", "offset3.txt"],
+    "energy": ["energy.txt", "energy_1ghz.txt"],
+    "overdrive": ["overdrive.txt"],
+    "kickback": list(measure.KICKBACK_FILES),
 }
+USAGE = f"usage: python3 -m shuttra.bench {{{','.join(DEFAULTS)}}} [FILES...]"
 
 
 def offset(paths, given):
@@ -23,11 +26,23 @@ def offset(paths, given):
     return figures
 
 
+def energy(paths):
+    """Both clock rates' figures, with the review's energy per decision beside them."""
+    slow, fast = (measure.energy(measure.read(path, measure.ENERGY), suffix) for path, suffix in zip(paths, ("", "_1ghz")))
+    return measure.Figures("energy", slow.values | fast.values | {"review_energy_fj": measure.review_energy_fj()})
+
+
 def figures(bench, paths, given):
     if bench == "delay":
         return measure.delay(measure.read(paths[0], measure.COMMON + (measure.MARK,)))
     if bench == "decide":
         return measure.decide(measure.read(paths[0]))
+    if bench == "energy":
+        return energy(paths)
+    if bench == "overdrive":
+        return measure.overdrive(measure.read(paths[0], measure.COMMON + (measure.MARK,)))
+    if bench == "kickback":
+        return measure.kickbacks([measure.read(path, measure.KICKBACK) for path in paths])
     return offset(paths, given)
 
 
@@ -37,9 +52,9 @@ def main(argv=None):
         if not arguments or arguments[0] not in DEFAULTS:
             raise measure.BenchError(USAGE)
         bench, paths = arguments[0], arguments[1:]
-        if bench != "offset" and len(paths) > 1:
-            raise measure.BenchError(f"{bench} reads one file, {USAGE}")
         given = bool(paths)
+        if given and bench != "offset" and len(paths) != len(DEFAULTS[bench]):
+            raise measure.BenchError(f"{bench} reads {len(DEFAULTS[bench])} files, {USAGE}")
         if not given:
             folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
             paths = [folder / name for name in DEFAULTS[bench]]

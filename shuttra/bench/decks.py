@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from shuttra.bench import measure
 from shuttra.kit import ROOT, lock
 from shuttra.views.spice import helpers, templates
 
@@ -24,12 +25,21 @@ def context(kit):
         "vdd_maximum": spec["supply_v"]["maximum"],
         "period_ns": 1e3 / clock["frequency_mhz"],
         "high_ns": 1e3 / clock["frequency_mhz"] * clock["duty"],
+        "duty": clock["duty"],
         "edge_ps": clock["edge_ps"],
         "load_ff": spec["load_ff"],
         "bias_ua": spec["bias_current_ua"],
         "step_ps": STEP_PS,
         "comparator": kit.comparator,
         "probe": kit.tech.probe,
+        "warm_up_periods": measure.WARM_UP_PERIODS,
+        "measured_periods": measure.MEASURED_PERIODS,
+        "overdrives_mv": measure.OVERDRIVES_MV,
+        "settling_periods": measure.SETTLING_PERIODS,
+        "kickback_periods": measure.KICKBACK_PERIODS,
+        "source_ohm": measure.SOURCE_OHM,
+        "kickback_first_file": measure.KICKBACK_FILES[0],
+        "kickback_held_runs": list(zip(measure.KICKBACK_HELD_MV, measure.KICKBACK_FILES[1:])),
     }
 
 

@@ -199,18 +199,26 @@ def delay(waveform):
     if not marked:
         raise BenchError(f"{waveform.name}: no rising clock edge is marked, so the bench measures nothing")
 
-    rises = {side: waveform.crossings(side, rising=True) for side in ("v(outp)", "v(outn)")}
-    worst = 0.0
-    notes = []
-    for decision in marked:
-        side = "v(outp)" if polarity(decision, waveform.name) > 0 else "v(outn)"
-        end = math.inf if decision.next_rise is None else decision.next_rise
-        inside = [time for time in rises[side] if decision.rise <= time < end]
-        if inside:
-            worst = max(worst, inside[0] - decision.rise)
-        else:
-            notes.append(f"{_where(decision)} did not rise on {side}, {_input(decision)}")
-    return Figures("delay", {"delay_ps": None if notes else worst * 1e12}, notes)
+    rises = output_rises(waveform)
+    found = [deciding_delay(decision, rises, waveform.name) for decision in marked]
+    notes = [note for _, note in found if note]
+    worst = None if notes else max(delay for delay, _ in found)
+    return Figures("delay", {"delay_ps": None if worst is None else worst * 1e12}, notes)
+
+
+def output_rises(waveform):
+    return {side: waveform.crossings(side, rising=True) for side in ("v(outp)", "v(outn)")}
+
+
+def deciding_delay(decision, rises, name):
+    """(delay, None) from the rising clock edge to the first rise of the output its input's sign
+    raises before the next rising edge, or (None, note) when that output does not rise."""
+    side = "v(outp)" if polarity(decision, name) > 0 else "v(outn)"
+    end = math.inf if decision.next_rise is None else decision.next_rise
+    inside = [time for time in rises[side] if decision.rise <= time < end]
+    if not inside:
+        return None, f"{_where(decision)} did not rise on {side}, {_input(decision)}"
+    return inside[0] - decision.rise, None
 
 
 # REGENERATION
@@ -331,3 +339,194 @@ def offset(waveforms):
             notes.append("the best threshold lies outside the searched range")
     return Figures("offset", {"offset_mv": threshold, "offset_disorder": disorder,
                               "offset_unresolved": unresolved}, notes)
+
+
+# ENERGY
+
+SUPPLY_CURRENT = "i(vdd)"
+CLOCK_CURRENT = "i(vclk)"
+ENERGY = COMMON + (SUPPLY_CURRENT, CLOCK_CURRENT)
+WARM_UP_PERIODS = 2
+MEASURED_PERIODS = 8
+
+# The review's flash comparator, 143 uW at 1 GS/s, printed beside our energy for comparison
+REVIEW_POWER_UW = 143
+REVIEW_RATE_GHZ = 1
+
+
+def review_energy_fj():
+    """The review's power per decision, uW over GHz, which is fJ."""
+    return REVIEW_POWER_UW / REVIEW_RATE_GHZ
+
+
+def integral(waveform, column, start, end):
+    """The integral of the column from `start` to `end` seconds, trapezoidal between rows."""
+    if not waveform.time[0] <= start <= end <= waveform.time[-1]:
+        raise BenchError(f"{waveform.name}: {start * 1e9:.3f} to {end * 1e9:.3f} ns is outside the waveform")
+    points = [start] + [time for time in waveform.time if start < time < end] + [end]
+    values = [waveform.at(column, time) for time in points]
+    return sum((values[row] + values[row - 1]) / 2 * (points[row] - points[row - 1]) for row in range(1, len(points)))
+
+
+def high_phases(waveform):
+    """(start, end) of each clock pulse, from the last row at the bottom of the swing before each
+    rising crossing to the last row at the top of the swing before the falling crossing after it.
+
+    A clock source that rises to the supply delivers this charge from the supply through a
+    CMOS driver's pull-up, on the edge and while the latch then pulls its nodes down.
+    """
+    clock = waveform.column("v(clk)")
+    bottom, top = min(clock), max(clock)
+    slack = (top - bottom) * 1e-3
+    rises = waveform.crossings("v(clk)", rising=True)
+    falls = waveform.crossings("v(clk)", rising=False)
+    phases = []
+    for rise in rises:
+        later = bisect.bisect_right(falls, rise)
+        if later == len(falls):
+            break
+        first = bisect.bisect_left(waveform.time, rise) - 1
+        while first > 0 and clock[first] > bottom + slack:
+            first -= 1
+        last = bisect.bisect_left(waveform.time, falls[later]) - 1
+        while last > first and clock[last] < top - slack:
+            last -= 1
+        phases.append((waveform.time[first], waveform.time[last]))
+    return phases
+
+
+def energy(waveform, suffix=""):
+    """Energy per decision over the measured periods after the warm-up ones, with the clock's share
+    and the output rises.
+
+    A period runs from the falling clock edge before its decision to the one after it. The supply's
+    charge counts over the whole span and the clock source's over its pulses only, both times the
+    supply. An ideal source gets back on its falling edge what it gave on the rising one, where a
+    driver's pull-down sends it to ground.
+    """
+    phases = high_phases(waveform)
+    needed = WARM_UP_PERIODS + MEASURED_PERIODS
+    if len(phases) < needed:
+        raise BenchError(f"{waveform.name}: {len(phases)} clock pulses, {needed} needed "
+                         f"({WARM_UP_PERIODS} to warm up and {MEASURED_PERIODS} measured)")
+    measured = phases[WARM_UP_PERIODS:needed]
+    falls = waveform.crossings("v(clk)", rising=False)
+    before = bisect.bisect_left(falls, measured[0][0]) - 1
+    if before < 0:
+        raise BenchError(f"{waveform.name}: no falling clock edge before the first measured pulse")
+    start = falls[before]
+    end = falls[bisect.bisect_left(falls, measured[-1][1])]
+
+    volts = integral(waveform, "v(vdd)", start, end) / (end - start)
+    supply = -integral(waveform, SUPPLY_CURRENT, start, end) * volts
+    clock = -sum(integral(waveform, CLOCK_CURRENT, *phase) for phase in measured) * volts
+    rises = [time for side in ("v(outp)", "v(outn)") for time in waveform.crossings(side, rising=True)
+             if start <= time < end]
+    return Figures("energy", {
+        f"energy{suffix}_fj": (supply + clock) / MEASURED_PERIODS * 1e15,
+        f"energy_clock{suffix}_fj": clock / MEASURED_PERIODS * 1e15,
+        f"output_toggles{suffix}": len(rises),
+    })
+
+
+# OVERDRIVE
+
+OVERDRIVES_MV = (0.1, 1, 10, 100)
+
+
+def overdrive_name(overdrive_mv):
+    """The figure of one overdrive, in microvolts under 1 mV, as delay_100uv_ps or delay_10mv_ps,
+    with p for a decimal point."""
+    value = f"{overdrive_mv * 1e3:g}uv" if overdrive_mv < 1 else f"{overdrive_mv:g}mv"
+    return f"delay_{value.replace('.', 'p')}_ps"
+
+
+def overdrive(waveform, overdrives_mv=OVERDRIVES_MV):
+    """The worse delay of the two signs at each overdrive, over the marked decisions.
+
+    Each marked decision belongs to the overdrive its input matches within 1 %, and one that
+    matches none is a bench error. A decision must still hold its sign just before the next
+    rising edge, or at the end of the run after the last one, else its overdrive has no figure.
+    One that settles after the falling edge keeps its figure with a note.
+    """
+    waveform.column(MARK)
+    groups = {overdrive_mv: [] for overdrive_mv in overdrives_mv}
+    for decision in evaluations(waveform):
+        if waveform.at(MARK, decision.rise) <= 0.5:
+            continue
+        size = abs(decision.input_v) * 1e3
+        matched = [overdrive_mv for overdrive_mv in overdrives_mv if abs(size - overdrive_mv) <= overdrive_mv / 100]
+        if not matched:
+            raise BenchError(f"{waveform.name}: {_where(decision)} has {_input(decision)}, "
+                             f"none of the overdrives {', '.join(f'{value:g}' for value in overdrives_mv)} mV")
+        groups[matched[0]].append(decision)
+
+    rises = output_rises(waveform)
+    values = {}
+    notes = []
+    for overdrive_mv, marked in groups.items():
+        missing = [] if marked else [f"no marked decision at {overdrive_mv:g} mV"]
+        worst = 0.0
+        for decision in marked:
+            delay, note = deciding_delay(decision, rises, waveform.name)
+            read = waveform.time[-1] if decision.next_rise is None else decision.next_rise - HELD_READ_LEAD
+            held = state(waveform, read)
+            if note:
+                missing.append(note)
+            elif held != polarity(decision, waveform.name):
+                missing.append(f"{_where(decision)} held {RESULTS[held]} at {read * 1e9:.3f} ns, {_input(decision)}")
+            else:
+                worst = max(worst, delay)
+                if decision.fall is not None and decision.rise + delay > decision.fall:
+                    notes.append(f"{_where(decision)} settled {(decision.rise + delay - decision.fall) * 1e12:.0f} ps "
+                                 f"after the falling clock edge, {_input(decision)}")
+        notes += missing
+        values[overdrive_name(overdrive_mv)] = None if missing else worst * 1e12
+    return Figures("overdrive", values, notes)
+
+
+# KICKBACK
+
+KICKBACK = COMMON + ("v(drive_p)", "v(drive_n)")
+SETTLING_PERIODS = 1
+KICKBACK_PERIODS = 8
+SOURCE_OHM = 1000
+
+# Differences held through a whole run after the first run's 1 mV changing sign every period.
+# A flash comparator sees tens to hundreds of millivolts, and a held difference has no source
+# step of its own to lag through the 1 kOhm.
+KICKBACK_HELD_MV = (10, 100)
+KICKBACK_FILES = ("kickback.txt",) + tuple(f"kickback_{held}mv.txt" for held in KICKBACK_HELD_MV)
+
+
+def kickback(waveform):
+    """The largest excursion of INP or INN from its source, of either sign, over the measured periods
+    after settling, and the largest of INP less INN from the sources' difference.
+
+    The span runs from the falling clock edge that ends the settling periods over the measured ones.
+    """
+    falls = waveform.crossings("v(clk)", rising=False)
+    needed = SETTLING_PERIODS + KICKBACK_PERIODS
+    if len(falls) < needed:
+        raise BenchError(f"{waveform.name}: {len(falls)} falling clock edges, {needed} needed "
+                         f"({SETTLING_PERIODS} to settle and the end of each of {KICKBACK_PERIODS} measured periods)")
+    start, end = falls[SETTLING_PERIODS - 1], falls[needed - 1]
+    times = [start] + [time for time in waveform.time if start < time < end] + [end]
+
+    sides = {}
+    for side, drive in (("v(inp)", "v(drive_p)"), ("v(inn)", "v(drive_n)")):
+        sides[side] = [waveform.at(side, time) - waveform.at(drive, time) for time in times]
+    largest = max(abs(excursion) for excursions in sides.values() for excursion in excursions)
+    differential = max(abs(p - n) for p, n in zip(sides["v(inp)"], sides["v(inn)"]))
+    return Figures("kickback", {"kickback_mv": largest * 1e3, "kickback_differential_mv": differential * 1e3})
+
+
+def kickbacks(waveforms):
+    """The largest of each kickback figure over the runs, with each run's figures in a note."""
+    if not waveforms:
+        raise BenchError("no kickback run to read")
+    runs = [(waveform.name, kickback(waveform).values) for waveform in waveforms]
+    worst = {name: max(values[name] for _, values in runs) for name in runs[0][1]}
+    notes = [f"{Path(name).name} gives {values['kickback_mv']:.3f} mV on one input and "
+             f"{values['kickback_differential_mv']:.3f} mV differential" for name, values in runs]
+    return Figures("kickback", worst, notes)
