@@ -3,8 +3,9 @@ Comparator sizing
 
 We size the comparator by hand on its schematic, kit by kit, and check each hand
 figure against simulation. The topology is the same on both kits (shuttra, section
-Comparator). Two runs make every figure below, except the few marked as scratch
-trials that we did not keep.
+Comparator). Two runs make every figure below, except the two energy checks, which
+come from tests/test_second_checks.py, and the few marked as scratch trials that we
+did not keep.
 
 - ``make figures KIT=...`` runs the op bench with the device probes of our own
   complete decks and the delay bench at every corner, and prints the hand figures
@@ -191,9 +192,9 @@ The simulated mean at tt is +0.73 mV. The worst sigma, 4.44 mV at ff_hot, meets 
 5 mV target.
 
 The static current of the preamplifier and its reference costs (5 + 65) µA ×
-1.80 V × 2 ns = 252 fJ per decision at tt by hand, which alone exceeds our aim of half
-the 500 fJ limit. A scratch deck by the energy bench's method, which we did not keep,
-gave 390 fJ in all. The energy bench is not written yet.
+1.80 V × 2 ns = 252 fJ per decision at tt, which alone exceeds our aim of half the
+500 fJ limit. The energy bench measures 389.3 fJ in all (section Energy, overdrive
+and kickback).
 
 SG13G2
 ------
@@ -340,9 +341,9 @@ our 5 mV target and inside the 6 mV limit. The hand budget reads a quarter low t
 It leaves out the PMOS cross pair, the reset switches and the mobility terms of the
 kit's mismatch section.
 
-The static current costs (4.5 + 36) µA × 1.20 V × 2 ns = 97 fJ per decision at tt by
-hand. A scratch deck by the energy bench's method, which we did not keep, gave 223 fJ
-in all, over our aim of half the 250 fJ limit. The energy bench is not written yet.
+The static current costs (4.5 + 36) µA × 1.20 V × 2 ns = 97 fJ per decision at tt.
+The energy bench measures 225.5 fJ in all, over our aim of half the 250 fJ limit
+(section Energy, overdrive and kickback).
 
 Planted wide input
 ------------------
@@ -359,3 +360,131 @@ Planted wide input
    * - SKY130
      - −11.6 mV (gm/ID 15.7)
      - −13.56 mV
+
+Energy, overdrive and kickback
+------------------------------
+
+Every figure in this section comes from ``signoff run signoff/comparator-KIT.toml``
+on the schematic of this change, except the two checks named below the energy table.
+
+.. list-table:: Energy per decision at tt, fJ
+   :header-rows: 1
+
+   * - Kit
+     - 500 MHz
+     - 1 GHz
+     - clock share
+     - limit
+     - review's flash comparator
+   * - SG13G2
+     - 225.5
+     - 175.8
+     - 19.4
+     - 250
+     - 143
+   * - SKY130
+     - 389.3
+     - 267.8
+     - 11.8
+     - 500
+     - 143
+
+One output rises in each of the eight measured periods at both rates on both kits.
+Both cells spend more than the review's comparator, 143 µW at 1 GS/s, mostly in the
+preamplifier's static current. That current's share halves from 500 MHz to 1 GHz,
+97.2 to 48.6 fJ on SG13G2 and 252 to 126 fJ on SKY130, and the bench's energy falls
+by 49.7 and 121.5 fJ, while the switched charge stays.
+
+- The clock pin's AC capacitance integrated over the swing gives 19.17 fJ on SG13G2
+  and 11.68 fJ on SKY130 against the shares above (tests/test_second_checks.py).
+- The bench on the known load of two MIM capacitors reads 658.0 fJ against 654.9 fJ
+  from the kit's capacitance figures on SG13G2, and 2014.5 against 2002.8 fJ on
+  SKY130 (the same file).
+
+.. list-table:: Delay against overdrive, worse sign after 200 mV of the other sign, ps
+   :header-rows: 1
+
+   * - Overdrive
+     - SG13G2 tt
+     - SG13G2 ss_cold
+     - SKY130 tt
+     - SKY130 ss_cold
+   * - 0.1 mV
+     - wrong decision
+     - wrong decision
+     - 416.8
+     - 1227.8
+   * - 1 mV
+     - 381.2
+     - 668.5
+     - 349.4
+     - 559.8
+   * - 10 mV
+     - 288.5
+     - 464.1
+     - 289.1
+     - 414.6
+   * - 100 mV
+     - 232.2
+     - 364.0
+     - 252.0
+     - 361.1
+
+On SG13G2 the 0.1 mV decisions take the old sign. A scratch copy of the deck that
+wrote out the preamplifier outputs, which we did not keep, showed 0.52 mV (tt) and
+1.35 mV (ss_cold) of the old sign across them at the rising edge. On SKY130 at ss_cold
+the 0.1 mV decisions settle about 227 ps after CLK falls, before the next rising
+edge reads them. The 1 mV figures equal the delay bench's.
+
+.. list-table:: Kickback into 1 kΩ, largest excursion on one input, mV
+   :header-rows: 1
+
+   * - Corner
+     - SG13G2, 1 mV
+     - SG13G2, 100 mV held
+     - SKY130, 1 mV
+     - SKY130, 100 mV held
+   * - tt
+     - 42.7
+     - 60.9
+     - 12.1
+     - 15.3
+   * - ss_cold
+     - 28.0
+     - 47.1
+     - 7.3
+     - 10.1
+   * - ss_hot
+     - 27.1
+     - 38.5
+     - 6.8
+     - 9.0
+   * - ff_cold
+     - 60.7
+     - 82.8
+     - 19.0
+     - 23.0
+   * - ff_hot
+     - 54.5
+     - 68.2
+     - 17.4
+     - 20.5
+   * - sf_low
+     - 31.4
+     - 46.1
+     - 11.6
+     - 14.8
+   * - fs_low
+     - 35.3
+     - 52.0
+     - 7.4
+     - 10.0
+
+The 100 mV run is the worst at every corner, and the 10 mV run lies between the two.
+Both inputs dip together at each rising clock edge. The latch tail pulls the latch
+input pair's sources down, the preamplifier outputs follow by about 0.25 V (SG13G2 at
+ff_cold, in a scratch copy of the deck that we did not keep), and the preamplifier
+pair's gate-drain capacitance carries the step to the inputs. The differential part is at most 2.4 mV (SG13G2) and 1.4 mV (SKY130) with
+1 mV at the inputs, and 34.3 and 6.7 mV with 100 mV. The stretch row of 5 mV is far
+off on both kits.
+

@@ -2,7 +2,7 @@ Design decisions ahead of the build
 ===================================
 
 The flash and the search tree are not built yet, and the comparator exists as a
-schematic with its op, offset, delay and decide benches. A second review of the plan
+schematic with its op, offset, delay, decide, energy, overdrive and kickback benches. A second review of the plan
 raised four cases against these parts (issue "Cases from a second review of the
 plan"). We settle each here, so that the parts are built to these rules. A fresh
 reviewer then read the requirements, the plan and a first draft of this note, and
@@ -173,7 +173,10 @@ The energy bench drives ±1 mV, changing sign every clock period, at 500 MHz and
 as they do in use. The optimiser's energy deck uses the same input.
 
 - The bench prints ``output_toggles``, the output rises in the eight measured periods
-  at 500 MHz, held at eight by our row energy_toggles, and ``output_toggles_1ghz``.
+  at 500 MHz, held at eight by our row energy_toggles, and ``output_toggles_1ghz``,
+  held at eight by our row energy_toggles_1ghz.
+- The planted fault slow_latch puts 100 fF more on each latch node. The latch then
+  misses rises, and row energy_toggles must fail.
 - The optimiser treats a missing rise as an infeasible design, and the datasheet
   leaves energy_1ghz_fj out when a rise is missing at 1 GHz.
 
@@ -181,3 +184,75 @@ A constant input would let the outputs stay still through the measured periods. 
 SG13G2 the two loads alone then leave out 5 fF × (1.2 V)² = 7.2 fJ per decision. A
 design too slow to resolve 1 mV within the high phase would leave out the same
 charge, and would look cheap to the optimiser.
+
+Clock charge of the energy bench
+--------------------------------
+
+The energy bench counts the charge the clock source gives from the start of each
+rising edge to the start of the falling edge after it, the edge and the high phase
+together, and multiplies it by VDD. The plan and the issue that built the bench say
+"while CLK rises". We depart from that wording on purpose.
+
+- Once CLK is high, the latch pulls its drain nodes and one latch node to ground.
+  The charge that then flows into the clock pin through the gate-drain overlap of
+  the reset switches and through the clocked tail comes through a driver's pull-up
+  from VDD, as the edge's own charge does.
+- The figure is then the clock pin's charge between two settled states, so it does
+  not depend on the 30 ps edge.
+- On the schematics at tt the edge alone gave 16.8 fJ per decision on SG13G2 and
+  10.7 fJ on SKY130, in a scratch reading of the bench's waveforms that we did not
+  keep, where the edge with the high phase gives 19.4 and 11.8 fJ.
+- Charge the source takes back on its falling edge and in the low phase goes to
+  ground through a driver's pull-down, and is not counted.
+
+A period runs from the falling edge before its decision to the one after it. The
+supply's charge counts over the 8 measured periods whole. The 1 GHz run is a second
+transient in the same deck after ``alterparam`` of the period and ``reset``, and our
+row energy_toggles_1ghz holds its output rises at eight as energy_toggles does at
+500 MHz, since the datasheet prints energy_1ghz_fj beside the review's figure.
+
+Two tests in tests/test_second_checks.py hold the clock share.
+
+- The clock pin's small-signal capacitance from AC runs at 97 DC clock levels from 0
+  to VDD, with the inputs 1 mV apart, integrated over the swing and times VDD, within
+  5 % of the share. One operating point does not serve, since the capacitance peaks
+  where the latch switches (design review E2 and E3).
+- Two kit MIM capacitors of 10 µm by 10 µm in place of the cell, one from CLK to
+  ground and one from CLK to a node that falls 300 ps after each rising edge, must
+  give 3·C·VDD² per period within 10 %. A window of the edge alone gives 2·C·VDD²
+  and one that also counts the falling edge gives about 0 (design review E1).
+
+Inputs of the kickback bench
+----------------------------
+
+The two inputs are driven through 1 kΩ each from ideal sources about the common
+mode, and each input's excursion is its voltage less its own source's. The bench
+runs three times for 9 periods each and measures the last 8.
+
+- First the sources sit 1 mV apart and change sign at every falling edge, so that the
+  latch resolves every period as it does in use. With exactly equal inputs a
+  symmetric schematic can hang at its metastable point.
+- Then 10 mV and then 100 mV, held through the run. A flash comparator sees tens to
+  hundreds of millivolts, and the differential kickback grows with the difference
+  (design review E5). A held difference has no source step to lag through the
+  1 kΩ, where ±100 mV changing sign would count that lag as kickback.
+- kickback_mv is the largest excursion on either input over the three runs, and
+  kickback_differential_mv the largest of INP less INN against the sources'
+  difference. A note gives each run's figures.
+
+Delay against overdrive
+-----------------------
+
+The overdrive bench decides 16 times, each of 0.1, 1, 10 and 100 mV in both signs
+after 200 mV of the other sign, and prints the worse sign's delay at each. Its rows
+are stretch rows of our configuration at tt and at the slowest corner, ss_cold on both
+kits, and a test holds ss_cold to the delay bench's worst corner over all seven.
+
+- A decision counts only when its output rises before the next rising edge and still
+  holds its sign just before that edge. A wrong decision gives that overdrive no
+  figure, rather than the delay of some later rise.
+- A decision that settles after CLK falls keeps its figure with a note, since the
+  held output is still read before the next rising edge.
+- The measure reads INP less INN at each rising edge and refuses a marked decision
+  more than 1 % off its overdrive, so the applied overdrive is checked in every run.
+

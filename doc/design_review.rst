@@ -29,7 +29,10 @@ with its design review). None was rejected.
      - serious
      - The energy bench adds the clock source's rising-edge charge times VDD to the
        VDD charge times VDD.
-     - energy bench and its hand check of C_clk·VDD² (pending, shuttra:bench:energy)
+     - the energy bench, which prints the clock share as energy_clock_fj, and two
+       tests in tests/test_second_checks.py: the clock pin's AC capacitance
+       integrated over the swing against that share within 5 %, and the bench on
+       two kit MIM capacitors finding 3·C·VDD² per period within 10 % (see E1)
    * - O2
      - The noise deck was rendered once per kit, so ss_hot (18.6 nV/√Hz) would be
        driven with the tt density (13.3 nV/√Hz) and pass wrongly.
@@ -52,7 +55,9 @@ with its design review). None was rejected.
      - serious
      - ``make`` runs size-ci, the datasheet takes the newest front and names its
        pass, and the energy bench prints energy_1ghz_fj.
-     - make datasheet (pending, shuttra:view:datasheet)
+     - the energy bench prints energy_1ghz_fj at tt in both signoff runs, with its
+       output rises held by row energy_toggles_1ghz; make datasheet (pending,
+       shuttra:view:datasheet)
    * - O5, B2, L4
      - Two correct sigma estimates from 16 and 40 independent samples differ by
        more than 15 % in 49 % of draws, so a fixed-seed comparison passes or fails
@@ -175,7 +180,8 @@ Cases 2 to 4 are also rows of our own signoff configuration.
      - serious
      - The energy bench drives ±1 mV changing sign every period, at 500 MHz and
        1 GHz, as does the optimiser's energy deck (amended by D9).
-     - row energy_toggles (pending, comparator-sg13g2:spec:energy_toggles)
+     - rows energy_toggles and energy_toggles_1ghz at tt on the comparator
+       schematic; the optimiser's energy deck (pending, shuttra:case:energy_input)
 
 Review of the decisions
 -----------------------
@@ -272,8 +278,9 @@ fix is now in those decisions.
      - minor
      - The bench prints the output rises in the measured periods and the optimiser
        treats a missing rise as infeasible.
-     - row energy_toggles (pending, comparator-sg13g2:spec:energy_toggles) and a
-       bench test with a slowed latch tail
+     - row energy_toggles and the planted fault slow_latch, 100 fF more on each
+       latch node, which that row fails in both signoff runs; the optimiser's part
+       (pending, shuttra:case:energy_input)
 
 Review of the comparator change
 -------------------------------
@@ -455,6 +462,118 @@ ngspice and netgen in a scratch folder. Its ten findings follow.
      - Every gate of the pair has one size, and A and B have as many gates.
      - tests/test_checks.py, wider and narrower fingers, one finger one grid step
        longer, unequal gate counts
+
+Review of the bench change
+--------------------------
+
+The energy, overdrive and kickback benches change the plan in four places. The energy
+bench counts the clock source's charge over the rising edge and the high phase after
+it, where the plan says "while CLK rises". The hand check integrates the clock pin's
+AC capacitance over the swing. The kickback inputs sit 1 mV apart, changing sign
+every period. The overdrive sweep runs 16 decisions with its rows at tt and ss_cold.
+One fresh reviewer read the requirements, the plan and this change and nothing else
+of the project. It built its own SG13G2 comparator (ideal 10 kΩ loads, its own sizes,
+no equaliser) and inverter loads on both kits in a scratch folder, so its figures
+show the mechanisms, not our cell's values. It showed E1 to E5 by simulation and
+argued E6 to E9. On its cell the clock source gave +18.5 fJ on the rising edge,
++3.0 fJ in the high phase, −17.1 fJ on the falling edge and −4.5 fJ in the low
+phase, and a 20 ns clock ramp gave 22.1 fJ, which agrees with the edge and the high
+phase (21.5 fJ) and not with the edge alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Neither test of the issue fails a bench that counts the edge alone. The AC
+       check at 25 levels gave 20.3 fJ against 18.5 fJ for the edge alone, −9 %
+       and inside 20 %. A MIM capacitor is linear, so any window that holds the
+       rising edge gives C·VDD².
+     - serious
+     - A second MIM capacitor from CLK to a node that falls 300 ps into the high
+       phase, so that the known load draws charge while CLK is high and the answer
+       is 3·C·VDD² (2·C·VDD² for the edge alone). The hand check runs at 97 levels
+       and is held to 5 %.
+     - tests/test_second_checks.py, the known load (658.0 fJ against 654.9 fJ from
+       the kit's capacitance figures on SG13G2, 2014.5 against 2002.8 fJ on SKY130)
+       and the hand check;
+       tests/test_measure.py, clock charge in the high phase counted and in the low
+       phase not. A scratch copy whose window ended at the top of the rising edge
+       failed the known load, the hand check and both synthetic cases with charge
+       in the high phase.
+   * - E2
+     - The clock pin's capacitance at one operating point, times VDD², read 16.0 fJ
+       at CLK low and 17.3 fJ at CLK high on the reviewer's cell, −26 % and −19.5 %
+       against the right 21.5 fJ, while the edge alone would pass. Our cell gives
+       9.60 fF and 11.21 fF on SG13G2, 13.8 and 16.1 fJ against 19.4 fJ.
+     - serious
+     - The hand check integrates the capacitance over the clock swing, which we read
+       as the issue's "capacitance from an AC run".
+     - tests/test_second_checks.py, the hand check
+   * - E3
+     - The capacitance peaks sharply where the latch switches, between samples of a
+       coarse sweep. 13, 25, 49 and 97 levels gave 20.6, 20.3, 21.3 and 21.4 fJ
+       against 21.5 fJ.
+     - minor
+     - 97 levels. Our cell reads 19.17 against 19.45 fJ on SG13G2 and 11.68 against
+       11.76 fJ on SKY130, −1.4 % and −0.7 %, where 25 levels read −5.0 % and
+       −1.0 %.
+     - tests/test_second_checks.py, the hand check at 5 %
+   * - E4
+     - With 12 fF more on each preamplifier output the 0.1 mV decision came out
+       wrong, and a measure that takes the next rise of the deciding output
+       printed 2241 ps at tt, a curve that still falls with overdrive. At ss_cold a
+       0.1 mV decision settled 140 ps after CLK fell.
+     - serious
+     - Our measure, like the delay bench's, only takes a rise before the next
+       rising edge, so a wrong decision gives no figure. A decision must also hold
+       its sign just before the next rising edge, and one that settles after CLK
+       falls is noted.
+     - tests/test_measure.py, a wrong decision, a decision not held and a late one;
+       the SG13G2 0.1 mV figure, which now fails (F25)
+   * - E5
+     - The kickback grows with the input difference. On the reviewer's cell through
+       1 kΩ the largest excursion was 57.8 mV at 1 mV, 63.6 mV at 30 mV and 88.0 mV
+       at 300 mV, the differential part 1.1, 10.6 and 44.9 mV. ±200 mV changing
+       sign read 248 mV, nearly all the source's own step lagging through 1 kΩ.
+     - serious
+     - Two more runs with 10 mV and 100 mV held, and the worst of the three
+       printed. Each input is measured against its own source.
+     - the kickback bench in both signoff runs, where the 100 mV run is the worst
+       at every corner on both kits; tests/test_measure.py, the worst run of each
+       figure in both orders and the sources 100 mV apart
+   * - E6
+     - Only the 500 MHz toggles had a row. A design that misses rises at 1 GHz
+       prints a low energy_1ghz_fj, and the datasheet puts it beside 143 fJ.
+     - minor
+     - Our row energy_toggles_1ghz, eight rises at tt.
+     - both signoff configurations
+   * - E7
+     - The overdrive rows name ss_cold as the slowest corner. After re-sizing or
+       extraction another corner may be slower.
+     - minor
+     - A test finds the delay bench's worst corner over all seven.
+     - tests/test_second_checks.py, the slowest corner test on both kits
+   * - E8
+     - The overdrive bench might never check the overdrive it applied, and a scale
+       error shared with the delay bench would pass the 5 % match.
+     - minor
+     - None needed. Our measure reads INP less INN at each rising edge and refuses
+       a marked decision more than 1 % off its overdrive.
+     - tests/test_measure.py, an overdrive 1.5 % off refused and 0.5 % off accepted
+   * - E9
+     - The change departs from the plan's "while CLK rises", from "at the common
+       mode" and from the 8 cycles of the kickback bench without saying so.
+     - minor
+     - Design decisions ahead of the build (sections Clock charge of the energy
+       bench and Inputs of the kickback bench) give each departure and its reason.
+       The plan is not ours to edit.
+     - the design decisions and the README's bench table
 
 Found while building
 --------------------
@@ -672,3 +791,23 @@ Found while building
      - minor
      - The LEF writer covers every routing layer the kit names, li1 on SKY130.
      - signoff lef on every cell of both kits; tests/test_lef.py
+   * - F25
+     - On SG13G2 the overdrive bench's 0.1 mV decisions after 200 mV of the other
+       sign come out with the old sign at tt and ss_cold. At those rising edges the
+       preamplifier outputs still held 0.52 and 1.35 mV of the old sign in a
+       scratch run, against the 0.1 mV times a gain of about 5 that the new input
+       brings.
+     - minor
+     - Not mended here. The plan's equaliser across the preamplifier outputs starts
+       every low phase from nearly equal outputs, and its issue builds it.
+     - tests/test_second_checks.py, a listed miss on SG13G2; pending,
+       shuttra:stretch:overdrive_100uv
+   * - F26
+     - The kickback into 1 kΩ is 60.7 mV on SG13G2 and 19.0 mV on SKY130 at
+       ff_cold with 1 mV at the inputs, nearly all common mode. At each rising
+       clock edge the latch tail pulls the latch input pair's sources down, the
+       preamplifier outputs follow by about 0.25 V in a scratch run, and the
+       preamplifier pair's gate-drain capacitance carries the step to both inputs.
+     - minor
+     - Not mended here. The stretch row of 5 mV gates nothing.
+     - the kickback bench at every corner; pending, shuttra:stretch:kickback

@@ -10,9 +10,9 @@ the plan (diffpair, crosspair and mirror in NMOS and PMOS flavours, ptap_ring,
 nwell_ring and dummy_row in both flavours) and a test cell for each device type
 (nmos_device, pmos_device). They are drawn, checked and run through signoff on both
 kits, with a LEF view of each. The comparator exists as a
-schematic on both kits, measured by signoff at every corner with its op, offset,
-delay and decide benches. Everything else of the plan stands in signoff/pending with
-its reason.
+schematic on both kits, measured by signoff with its op, offset, delay, decide,
+energy, overdrive and kickback benches at the corners each row names. Everything else
+of the plan stands in signoff/pending with its reason.
 
 Today each kit's signoff run is expected to end in `SIGNOFF OPEN`, with every open
 item on signoff/pending. Only `SIGNOFF PASS` is signed off.
@@ -76,7 +76,7 @@ netlists that the topology check compares.
 | benches | Jinja2 testbenches of the comparator |
 | benches/studies | short ngspice studies behind design decisions |
 | signoff | signoff configurations, the locked limits and the pending list |
-| tests | pytest, tests/cases (our inputs), tests/faults (planted faults) |
+| tests | pytest, tests/cases (our inputs, with test decks in tests/cases/benches), tests/faults (planted faults) |
 | doc | design review table, design decisions and the comparator sizing |
 
 The locked limits in signoff/*.limits.toml are copies of the lock, made with
@@ -192,6 +192,16 @@ and shuttra.bench reads the decisions from them as the bench's `post` command.
 | offset | offset_mv | three ramp stages in one run: 11 levels 9.6 mV apart over ±48 mV, then 9 levels 0.96 mV apart and 9 levels 0.096 mV apart inside the bracket found, 29 decisions in all. The input steps at each CLK falling edge |
 | delay | delay_ps | +200, −200, +1, +200 and −1 mV, the input changed at each falling edge. The worse of the two 1 mV decisions, clock 50 % to the deciding output's 50 % |
 | decide | wrong_decisions, wrong_held_outputs | 24 decisions of +200, −1, −200 and +1 mV while VDD steps from the corner's value to the kit's minimum and maximum and back over whole low phases, the clock swinging to VDD |
+| energy | energy_fj, energy_1ghz_fj, energy_clock_fj, energy_clock_1ghz_fj, output_toggles, output_toggles_1ghz, review_energy_fj | ±1 mV changing sign every period, 2 warm-up periods and 8 measured ones at 500 MHz, then again at 1 GHz after `alterparam` of the period. Energy per decision is the VDD source's charge (bias branch included) plus the clock source's charge from the start of each rising edge to the start of the falling edge, times VDD. The review's 143 fJ per decision is printed beside it, computed from 143 µW at 1 GS/s |
+| overdrive | delay_100uv_ps, delay_1mv_ps, delay_10mv_ps, delay_100mv_ps | 16 decisions, each overdrive of each sign after 200 mV of the other sign. The worse sign's delay, measured as in the delay bench. A decision that does not hold its sign until the next rising edge gives no figure, and one that settles after CLK falls is noted |
+| kickback | kickback_mv, kickback_differential_mv | inputs driven through 1 kΩ each from ideal sources about the common mode, first 1 mV apart changing sign every period, then 10 mV and 100 mV held. Each input's largest excursion from its own source over 8 periods after one period of settling, the worst of the three runs |
+
+Two tests check the energy bench's clock share. The clock pin's small-signal
+capacitance at 97 clock levels from 0 to VDD, integrated over the swing and times VDD,
+must give the share within 5 %. The bench run on two kit MIM capacitors in place of the
+cell, one of them on a node that falls while CLK is high, must find 3·C·VDD² per period
+within 10 %. Design decisions ahead of the build (section Clock charge of the energy
+bench) gives the reasons for the window and the kickback inputs.
 
 Our own tests render the same benches as complete decks, with the models of a
 corner of the locked limits, and run them with ngspice directly
@@ -206,4 +216,5 @@ while the fault stands and fails once it is mended, until the mark is taken off.
 | Test | Fault |
 |---|---|
 | tests/test_second_checks.py::test_delay_follows_the_latch_time_constant[sg13g2] | the SG13G2 latch nodes hover near 0.57 V for about 150 ps at tt before they part, which the hand delay leaves out, so the delay reads 2.1 times the hand figure |
+| tests/test_second_checks.py::test_delay_falls_with_overdrive[sg13g2-tt] and [sg13g2-ss_cold] | the SG13G2 preamplifier has not recovered from 200 mV by the end of the 1 ns low phase, so 0.1 mV of the other sign is decided with the old sign and the bench prints no delay for it |
 
