@@ -2,13 +2,13 @@ Design decisions ahead of the build
 ===================================
 
 The flash and the search tree are not built yet, and the comparator exists as a
-schematic with its op, offset, delay, decide, energy, overdrive and kickback benches. A second review of the plan
-raised four cases against these parts (issue "Cases from a second review of the
-plan"). We settle each here, so that the parts are built to these rules. A fresh
-reviewer then read the requirements, the plan and a first draft of this note, and
-its nine findings are folded in below (Design review, section Review of the
-decisions). Each case stands in signoff/pending until the part that carries it is
-built and a test covers it.
+schematic with its op, offset, delay, decide, energy, overdrive and kickback benches.
+A second review of the plan raised four cases against these parts (issue "Cases from
+a second review of the plan"). We settle each here, so that the parts are built to
+these rules. A fresh reviewer then read the requirements, the plan and a first draft
+of this note, and its nine findings are folded in below (Design review, section
+Review of the decisions). Each case stands in signoff/pending until the part that
+carries it is built and a test covers it.
 
 Reference levels of the flash and the tree
 ------------------------------------------
@@ -227,7 +227,8 @@ Inputs of the kickback bench
 
 The two inputs are driven through 1 kΩ each from ideal sources about the common
 mode, and each input's excursion is its voltage less its own source's. The bench
-runs three times for 9 periods each and measures the last 8.
+runs three times for 9 periods each and measures the last 8, where the plan's bench
+table gives 8 cycles in all and inputs at the common mode.
 
 - First the sources sit 1 mV apart and change sign at every falling edge, so that the
   latch resolves every period as it does in use. With exactly equal inputs a

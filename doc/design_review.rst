@@ -29,7 +29,8 @@ with its design review). None was rejected.
      - serious
      - The energy bench adds the clock source's rising-edge charge times VDD to the
        VDD charge times VDD.
-     - the energy bench, which prints the clock share as energy_clock_fj, and two
+     - the energy bench, which counts the clock's charge over the edge and the high
+       phase after it (see E1) and prints that share as energy_clock_fj, and two
        tests in tests/test_second_checks.py: the clock pin's AC capacitance
        integrated over the swing against that share within 5 %, and the bench on
        two kit MIM capacitors finding 3·C·VDD² per period within 10 % (see E1)
