@@ -1,6 +1,7 @@
 {% import "stimulus.j2" as stimulus %}
 {% set length = "%g" % ((settling_periods + kickback_periods + 0.25) * period_ns) %}
 comparator kickback: inputs at the common mode through 1 kOhm, 1 mV changing sign every period, then larger differences held
+{{ stimulus.timing(period_ns, duty, edge_ps) }}
 .param high=1m low=-1m
 VDD vdd 0 {vdd}
 {{ stimulus.clock(period_ns, high_ns, edge_ps) }}
@@ -18,7 +19,7 @@ EDRIVEP drive_p common difference 0 0.5
 EDRIVEN drive_n common difference 0 -0.5
 RDRIVEP drive_p inp {{ source_ohm }}
 RDRIVEN drive_n inn {{ source_ohm }}
-Vdifference difference 0 PULSE({high} {low} {{ "%g" % (period_ns - edge_ps / 2000) }}n {{ edge_ps }}p {{ edge_ps }}p {{ "%g" % (period_ns - edge_ps / 1000) }}n {{ "%g" % (2 * period_ns) }}n)
+{{ stimulus.alternating("{high}", "{low}") }}
 
 .control
 set wr_singlescale

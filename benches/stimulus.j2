@@ -7,6 +7,15 @@ PULSE(0 {{ high }} {{ "%g" % (period_ns - high_ns - edge_ps / 2000) }}n {{ edge_
 VCLK clk 0 {{ pulse("{vdd}", period_ns, high_ns, edge_ps) }}
 {%- endmacro %}
 
+{# The clock period, duty and edge as parameters, for decks that change the period with alterparam #}
+{% macro timing(period_ns, duty, edge_ps) -%}
+.param period={{ period_ns }}n duty={{ duty }} edge={{ edge_ps }}p
+{%- endmacro %}
+
+{% macro alternating(high, low) -%}
+Vdifference difference 0 PULSE({{ high }} {{ low }} {period - edge / 2} {edge} {edge} {period - edge} {2 * period})
+{%- endmacro %}
+
 {% macro steps(name, values, period_ns, edge_ps) -%}
 V{{ name }} {{ name }} 0 PWL(0 {{ values[0] }}
 {% for value in values[1:] %}

@@ -434,6 +434,12 @@ def test_energy_counts_the_clock_charge_while_high(high_fc, low_fc, clock_fj):
     assert values["energy_fj"] == pytest.approx(120 + clock_fj, rel=1e-6)
 
 
+@pytest.mark.parametrize("count", [1, 3])
+def test_energies_need_both_clock_rates(count):
+    with pytest.raises(BenchError, match=f"{count} energy runs, 2 needed"):
+        measure.energies([metered(ENERGY_RESULTS)] * count)
+
+
 def test_energy_counts_output_rises_in_the_measured_periods():
     assert measure.energy(metered(ENERGY_RESULTS)).values["output_toggles"] == 5
 

@@ -69,14 +69,10 @@ def test_wide_input_offset_follows_the_pair_gm_over_id(operating_point, tmp_path
 # ENERGY
 
 CASES = ROOT / "tests" / "cases"
-ENERGY_WAVES = (("energy.txt", ""), ("energy_1ghz.txt", "_1ghz"))
 
 
 def energy_figures(folder):
-    figures = {}
-    for name, suffix in ENERGY_WAVES:
-        figures |= measure.energy(measure.read(folder / name, measure.ENERGY), suffix).values
-    return figures
+    return measure.energies([measure.read(folder / name, measure.ENERGY) for name in measure.ENERGY_FILES]).values
 
 
 @pytest.fixture(scope="module", params=KITS)

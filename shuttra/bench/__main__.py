@@ -8,7 +8,7 @@ DEFAULTS = {
     "delay": ["delay.txt"],
     "decide": ["decide.txt"],
     "offset": ["offset1.txt", "offset2.txt", "offset3.txt"],
-    "energy": ["energy.txt", "energy_1ghz.txt"],
+    "energy": list(measure.ENERGY_FILES),
     "overdrive": ["overdrive.txt"],
     "kickback": list(measure.KICKBACK_FILES),
 }
@@ -26,19 +26,13 @@ def offset(paths, given):
     return figures
 
 
-def energy(paths):
-    """Both clock rates' figures, with the review's energy per decision beside them."""
-    slow, fast = (measure.energy(measure.read(path, measure.ENERGY), suffix) for path, suffix in zip(paths, ("", "_1ghz")))
-    return measure.Figures("energy", slow.values | fast.values | {"review_energy_fj": measure.review_energy_fj()})
-
-
 def figures(bench, paths, given):
     if bench == "delay":
         return measure.delay(measure.read(paths[0], measure.COMMON + (measure.MARK,)))
     if bench == "decide":
         return measure.decide(measure.read(paths[0]))
     if bench == "energy":
-        return energy(paths)
+        return measure.energies([measure.read(path, measure.ENERGY) for path in paths])
     if bench == "overdrive":
         return measure.overdrive(measure.read(paths[0], measure.COMMON + (measure.MARK,)))
     if bench == "kickback":

@@ -34,6 +34,7 @@ def context(kit):
         "probe": kit.tech.probe,
         "warm_up_periods": measure.WARM_UP_PERIODS,
         "measured_periods": measure.MEASURED_PERIODS,
+        "energy_files": measure.ENERGY_FILES,
         "overdrives_mv": measure.OVERDRIVES_MV,
         "settling_periods": measure.SETTLING_PERIODS,
         "kickback_periods": measure.KICKBACK_PERIODS,

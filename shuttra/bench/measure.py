@@ -349,6 +349,10 @@ ENERGY = COMMON + (SUPPLY_CURRENT, CLOCK_CURRENT)
 WARM_UP_PERIODS = 2
 MEASURED_PERIODS = 8
 
+# The run at the clock rate of the specification, then the one at 1 GHz, with their figures' suffixes
+ENERGY_FILES = ("energy.txt", "energy_1ghz.txt")
+ENERGY_SUFFIXES = ("", "_1ghz")
+
 # The review's flash comparator, 143 uW at 1 GS/s, printed beside our energy for comparison
 REVIEW_POWER_UW = 143
 REVIEW_RATE_GHZ = 1
@@ -427,6 +431,16 @@ def energy(waveform, suffix=""):
         f"energy_clock{suffix}_fj": clock / MEASURED_PERIODS * 1e15,
         f"output_toggles{suffix}": len(rises),
     })
+
+
+def energies(waveforms):
+    """Both clock rates' figures, with the review's energy per decision beside them."""
+    if len(waveforms) != len(ENERGY_SUFFIXES):
+        raise BenchError(f"{len(waveforms)} energy runs, {len(ENERGY_SUFFIXES)} needed")
+    values = {}
+    for waveform, suffix in zip(waveforms, ENERGY_SUFFIXES):
+        values |= energy(waveform, suffix).values
+    return Figures("energy", values | {"review_energy_fj": review_energy_fj()})
 
 
 # OVERDRIVE

@@ -12,8 +12,8 @@ VSS vss 0 0
 COUTP outp 0 {{ load_ff }}f
 COUTN outn 0 {{ load_ff }}f
 
-* Each level is a DC point with the latch decided by the 1 mV input, and the AC current of the clock
-* source there gives the pin's capacitance. Vectors do not outlive the plot that made them, so the
+* Each level is a DC point with the inputs 1 mV apart, and the AC current of the clock source there
+* gives the pin's capacitance. Vectors do not outlive the plot that made them, so the
 * supply is kept in a variable.
 .control
 op
