@@ -488,3 +488,135 @@ pair's gate-drain capacitance carries the step to the inputs. The differential p
 1 mV at the inputs, and 34.3 and 6.7 mV with 100 mV. The stretch row of 5 mV is far
 off on both kits.
 
+
+Noise
+-----
+
+Every figure in this section comes from ``signoff run signoff/comparator-KIT.toml``
+on the schematic of this change. Sigma is in mV rms at the input, and the fitted
+sigma's standard error is 4.5 to 5.1 % of it at every corner.
+
+.. list-table:: Input-referred noise by corner, mV rms
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - Fitted
+     - .noise model
+     - Latch estimate
+     - Total
+     - Gain
+   * - SG13G2
+     - tt
+     - 0.361
+     - 0.389
+     - 0.231
+     - 0.429
+     - 4.37
+   * - SG13G2
+     - ss_cold
+     - 0.290
+     - 0.310
+     - 0.153
+     - 0.328
+     - 5.16
+   * - SG13G2
+     - ss_hot
+     - 0.450
+     - 0.504
+     - 0.376
+     - 0.586
+     - 3.58
+   * - SG13G2
+     - ff_cold
+     - 0.297
+     - 0.316
+     - 0.163
+     - 0.339
+     - 5.06
+   * - SG13G2
+     - ff_hot
+     - 0.487
+     - 0.515
+     - 0.422
+     - 0.645
+     - 3.55
+   * - SG13G2
+     - sf_low
+     - 0.372
+     - 0.399
+     - 0.255
+     - 0.451
+     - 4.16
+   * - SG13G2
+     - fs_low
+     - 0.356
+     - 0.391
+     - 0.231
+     - 0.424
+     - 4.23
+   * - SKY130
+     - tt
+     - 0.504
+     - 0.577
+     - 0.354
+     - 0.616
+     - 4.76
+   * - SKY130
+     - ss_cold
+     - 0.342
+     - 0.414
+     - 0.227
+     - 0.410
+     - 6.26
+   * - SKY130
+     - ss_hot
+     - 0.508
+     - 0.671
+     - 0.529
+     - 0.733
+     - 4.63
+   * - SKY130
+     - ff_cold
+     - 0.508
+     - 0.519
+     - 0.274
+     - 0.577
+     - 4.61
+   * - SKY130
+     - ff_hot
+     - 0.781
+     - 0.841
+     - 0.759
+     - 1.089
+     - 3.47
+   * - SKY130
+     - sf_low
+     - 0.514
+     - 0.599
+     - 0.375
+     - 0.636
+     - 4.62
+   * - SKY130
+     - fs_low
+     - 0.448
+     - 0.550
+     - 0.382
+     - 0.589
+     - 4.87
+
+- The locked noise row, the fitted sigma, is met at every corner of both kits, at
+  worst 0.487 mV on SG13G2 and 0.781 mV on SKY130, both at ff_hot. SKY130 ff_hot
+  sits above the plan's sizing aim of 0.85 mV only once the latch is added.
+- Our row noise_total is met on SG13G2 at every corner, at worst 0.645 mV at
+  ff_hot, and missed on SKY130 at ff_hot with 1.089 mV. There the latch estimate is
+  0.759 mV, which the latch alone puts at 0.61 of that (Design decisions ahead of the
+  build, section Noise bench), so the design is likely inside the row and the
+  estimate is not.
+- The fitted sigma sits 2 to 24 % below the .noise model's, most on SKY130 at
+  ss_hot. The model counts the preamplifier output's noise over the whole band. We
+  read the gap as the latch deciding on its own window of that output, and have not
+  checked it further.
+- The latch's integration factor runs from 0.85 (SG13G2 ss_cold) to 4.77 (SKY130
+  ff_hot), the latter from gamma 1.73, gm/ID 3.8 and |Vthp| 0.38 V of the SKY130
+  latch pair there.

@@ -2,7 +2,8 @@ Design decisions ahead of the build
 ===================================
 
 The flash and the search tree are not built yet, and the comparator exists as a
-schematic with its op, offset, delay, decide, energy, overdrive and kickback benches.
+schematic with its op, offset, delay, decide, energy, overdrive, kickback and noise
+benches.
 A second review of the plan raised four cases against these parts (issue "Cases from
 a second review of the plan"). We settle each here, so that the parts are built to
 these rules. A fresh reviewer then read the requirements, the plan and a first draft
@@ -137,7 +138,8 @@ and hold the total with a row of our own.
 - A test compares the estimate with a second method at tt, ss_cold and ff_hot,
   which span the latch pair's gm/ID, within a factor of 1.5. The second method is
   the schematic latch alone with trrandom current sources of 4kTγ·gm across its
-  NMOS devices, fitted by our CDF code on 300 to 400 decisions.
+  NMOS devices, fitted by our CDF code on 300 to 400 decisions. Section Noise bench
+  gives how it is built and what it found.
 - The behavioural model's paired test drives the cell with the preamplifier
   waveform and the model with the same waveform scaled by the ratio of the total to
   the preamplifier share, and compares the model with the total.
@@ -257,3 +259,134 @@ kits, and a test holds ss_cold to the delay bench's worst corner over all seven.
 - The measure reads INP less INN at each rising edge and refuses a marked decision
   more than 1 % off its overdrive, so the applied overdrive is checked in every run.
 
+
+Noise bench
+-----------
+
+The noise bench runs the plan's three noise steps in one deck at every corner, on
+the netlist that signoff supplies.
+
+- ``.noise`` of the preamplifier with CLK low and equal inputs, referred to the
+  differential input, from one over the run's length (0.5 MHz) to 100 GHz. The
+  white density is the lowest input density where the gain stays within 10 % of its
+  low-frequency value. Below that band flicker noise raises the density, and above
+  it the input density falls.
+- One ``trrandom`` type 2 source in series with the differential input holds each
+  value for 50 ps, with sigma the density over √(2 × 50 ps), which gives a held
+  white sequence that density at low frequency.
+- The .noise model's sigma is the output's noise over the band, flicker included,
+  over the gain. 1000 decisions follow at the threshold and at 1.6 times that sigma
+  on each side of it, 200 and 400 and 400. A CDF fit of that record has a standard
+  error of 4.5 % on sigma.
+- Decisions are read at each falling edge. One still unresolved there sat in the
+  latch's metastable window, and it is left out of the fit and counted.
+
+Two choices depart from the plan's "decisions at zero input".
+
+- The deck first bisects the noise-free threshold between −8 and +8 times the
+  model's sigma, in 10 single decisions from a fresh start, and spreads the levels
+  about it. On the schematics it lies within 0.04 mV of zero at every corner. Fixed
+  levels about zero made the fit refuse every record of a cell whose offset was
+  0.7 mV at 0.39 mV of sigma (design review N3).
+- The levels follow a pattern of twenty in which each level comes after a level
+  above the threshold as often as after one below it. In the plan's order of five,
+  zero always followed the lower level, and a memory of 0.1 mV moved sigma by 7 to
+  14 % (design review N4).
+
+The 50 ps hold sets the sources' band. A white source at the input also reaches the
+outputs through the pair's gate-drain capacitance, where the devices themselves put
+no noise, and above about 5 GHz the gain to the outputs settles near 0.64 on SG13G2
+at tt rather than falling. A shorter hold passes more of that band.
+
+- In a scratch computation from the .noise spectra at the seven corners, which we
+  did not keep, a 20 ps hold gave the output 1.05 to 1.13 times the .noise integral
+  on SG13G2 and 1.15 to 1.36 times on SKY130, and a 50 ps hold 0.96 to 0.99 and 1.00
+  to 1.05.
+- The static test of tests/test_second_checks.py, run for this note, measured 0.953
+  and 0.964 at tt and ss_hot on SG13G2 and 0.988 and 1.015 on SKY130.
+- The largest time step equals the hold, and the source's changes start 2.5 ps off
+  the 5 ps grid of the clock and input edges and the runs' ends. A 10 ps step, or a
+  change falling on the end of a run, stalled ngspice with "Timestep too small"
+  (design review F27).
+
+The latch estimate takes its parts from the same deck.
+
+- Its capacitance is the mean of the two latch nodes' AC admittance at 1 GHz, with
+  equal currents into both nodes, CLK held high and the inputs equal. The post
+  script refuses nodes more than 5 % apart, as a latch resolved at that point would
+  leave them.
+- gm/ID is that of a replica latch input device at the evaluation current, its drain
+  at VDD and its gate set by a servo. gamma is the replica's drain noise at 10 GHz
+  over 4kT·gm, and |Vthp| comes from a PMOS of the cross pair diode-connected at
+  1 µA. The post script refuses a replica more than 1 % off the evaluation current.
+- The replicas are unpowered through the transient. Biased, one of them stalled
+  ngspice at the first clock edge.
+
+The second method is the comparator schematic without its six preamplifier devices.
+A noise current across each NMOS of the latch, input pair and cross pair, gives
+4kTγ·gm from a unit ``trrandom`` source held for 10 ps. gm follows the device's
+current at each moment through a table of gm against current from a replica swept
+from 0.3 µA to three times the evaluation current, so that an off device makes no
+noise, and gamma is the replica's at the evaluation current. The inputs sit at the
+preamplifier's output common mode, the levels are 0 and ± the estimate, and 320
+decisions are fitted by the bench's code. The figures below, at the latch inputs,
+come from the comparison of tests/test_second_checks.py run for this note.
+
+.. list-table:: Latch alone against the estimate
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - Latch alone (mV)
+     - Estimate (mV)
+     - Ratio
+   * - SG13G2
+     - tt
+     - 1.115
+     - 1.011
+     - 1.10
+   * - SG13G2
+     - ss_cold
+     - 0.772
+     - 0.789
+     - 0.98
+   * - SG13G2
+     - ff_hot
+     - 1.575
+     - 1.498
+     - 1.05
+   * - SKY130
+     - tt
+     - 1.163
+     - 1.685
+     - 0.69
+   * - SKY130
+     - ss_cold
+     - 0.835
+     - 1.421
+     - 0.59
+   * - SKY130
+     - ff_hot
+     - 1.606
+     - 2.630
+     - 0.61
+
+A study for this note, in scratch runs of 640 decisions that we did not keep, ran
+each pair of the latch alone noisy on its own and tried other estimates.
+
+- The two pairs' sigmas add in quadrature to the whole within 3 %. The cross pair
+  gives 0.86 mV against the input pair's 0.66 mV on SG13G2 at tt, and 0.49 mV against
+  1.10 mV on SKY130.
+- kT/C of the latch nodes held near VDD, plus the drain nodes scaled by Vthn/|Vthp|,
+  times the input pair's factor, matched the input pair alone within 1.27 at all six
+  cases (design review N1 and N2). It leaves out the cross pair, which reads SG13G2
+  about half too low in all.
+- No term tried for the cross pair held both kits. On SG13G2 the drain nodes fall to
+  about 0.03 V, the input pair enters triode and the latch nodes hover near 0.55 V
+  for about 120 ps before they part, so the cross pair's noise enters during that
+  hover rather than while the latch integrates.
+
+We keep the two-node 2kT/C estimate. It never reads more than 10 % below the latch
+alone, which the noise_total row needs, and it reads 1.4 to 1.7 times the latch alone
+on SKY130. The comparisons at ss_cold and ff_hot on SKY130 stay in as listed misses
+(signoff/pending, shuttra:case:latch_noise).

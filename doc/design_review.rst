@@ -40,8 +40,10 @@ with its design review). None was rejected.
      - serious
      - The deck runs ``.noise`` at each corner on signoff's netlist and sets the
        trrandom sigma with ``alterparam`` and ``reset``.
-     - noise bench and its static sizing test at tt and ss_hot (pending,
-       shuttra:bench:noise)
+     - the noise bench at every corner in both signoff runs, and
+       test_noise_sources_follow_the_noise_analysis in tests/test_second_checks.py,
+       which holds the preamplifier output's rms with the sources on to the
+       ``.noise`` integral within 15 % at tt and ss_hot on both kits
    * - O3
      - The Verilog-A model makes no noise in a transient run (a white_noise()
        resistor showed 0 V rms), so it decides the same way every cycle.
@@ -89,7 +91,9 @@ with its design review). None was rejected.
      - serious
      - About 1000 decisions near ±1.6 sigma, design sized for 0.85 mV, limit kept
        at 1 mV.
-     - noise bench (pending, shuttra:bench:noise)
+     - the noise bench, 1000 decisions with 400 at each of ±1.6 sigma, and the fit
+       tests of tests/test_measure.py, which hold the fit's standard error to the
+       hand figure of 4.53 % for that record within 5 %
    * - L1
      - At ss, −40 °C, 1.08 V an NMOS pair at VCM 0.60 V leaves 70 to 90 mV for its
        tail, nothing for an enable switch. A PMOS pair needs its source above the
@@ -162,8 +166,9 @@ Cases 2 to 4 are also rows of our own signoff configuration.
      - The bench prints the root-sum-square of the fitted sigma and the latch
        estimate at that corner, held at 1 mV by our row noise_total, and the
        optimiser uses the same sum (amended by D4 and D7).
-     - row noise_total and a second-method check of the latch estimate (pending,
-       comparator-sg13g2:spec:noise_total)
+     - row noise_total from the noise bench at every corner, and the second-method
+       check of the latch estimate in tests/test_second_checks.py (pending,
+       comparator-*:spec:noise_total and shuttra:case:latch_noise)
    * - R3
      - With buffers, OUTP and OUTN return to one level while CLK is low. An
        encoder capturing then reads one code for every input, and every row of the
@@ -238,16 +243,18 @@ fix is now in those decisions.
      - Include the factor per corner from the latch pair's operating point, use the
        two-node differential kT/C, and compare with a second method at tt, ss_cold
        and ff_hot within 1.5×.
-     - latch noise test with trrandom current sources across the latch devices
-       (pending, shuttra:case:latch_noise)
+     - test_latch_estimate_follows_the_latch_alone in tests/test_second_checks.py,
+       the second method with trrandom noise currents across the latch's NMOS
+       devices, at tt, ss_cold and ff_hot (listed misses on SKY130, pending,
+       shuttra:case:latch_noise)
    * - D5
      - "Capacitance from the netlist" is zero on the schematic, and about 0.5 fF of
        wiring on the extracted netlist gives 1.44 mV and fails a good design.
      - minor
      - The deck measures each integration node's capacitance from its AC admittance
        with CLK high and prints it.
-     - noise bench, schematic and extracted figures compared (pending,
-       shuttra:bench:noise)
+     - the noise bench prints latch_node_ff on the schematic. The extracted figure
+       comes with the comparator layout (pending, shuttra:cell:comparator)
    * - D6
      - With the latch share in the figure, the model's paired noise test either
        differs by 15 % on a good model or compares a figure with itself.
@@ -262,8 +269,8 @@ fix is now in those decisions.
      - minor
      - noise_mv_rms stays as the lock describes it. The bench prints
        noise_total_mv_rms, held at 1 mV by our own row noise_total.
-     - row noise_total in signoff/comparator-sg13g2.toml (pending,
-       comparator-sg13g2:spec:noise_total)
+     - rows noise and noise_total, both measured by the noise bench on the
+       comparator schematic (pending for the layout, comparator-sg13g2:spec:noise_total)
    * - D8
      - A NAND SR latch starts from its symmetric point, 0.585 V on both outputs at
        tt, so the read before the first rising edge is neither value and counts one
@@ -576,6 +583,104 @@ phase (21.5 fJ) and not with the edge alone.
        The plan is not ours to edit.
      - the design decisions and the README's bench table
 
+Review of the noise bench
+-------------------------
+
+The noise bench carries out the plan's noise steps with choices the plan leaves
+open. Its white density is the lowest input density where the gain is flat, its one
+source holds each value for 50 ps, its latch estimate reads the latch nodes at the
+symmetric point with CLK high, and a second method checks the estimate on the latch
+alone. One fresh reviewer read the requirements, the plan, a description of this
+change and the bench, its measurement and its tests, and nothing else of the
+project. It showed N1, N3 and N4 with its own scratch runs (its own StrongARM with its
+own sizes for N1 and N5, the bench's fit code on synthetic records for N3 and N4) and
+argued the rest. A second study for this change ran the latch alone pair by pair on
+our cell (Design decisions ahead of the build, section Noise bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The estimate takes the integration time as C·|Vthp| / ID with the latch
+       nodes alone, and leaves out the first phase, where the input pair pulls the
+       drain nodes down by about Vthn. On the reviewer's latch the nodes took
+       92.6 ps to fall by |Vthp| where the formula gives 42.5 ps.
+     - serious
+     - Studied, not adopted. kT/C of the latch nodes held near VDD plus the drain
+       nodes scaled by Vthn/|Vthp| matched our input pair alone within 1.27 at six
+       cases, but leaves out the cross pair and reads SG13G2 about half too low.
+     - the study of Design decisions, section Noise bench; the latch comparison
+       (pending, shuttra:case:latch_noise)
+   * - N2
+     - 2kT/C stands in for the cross pair. For a differential input kT/C already
+       covers the input pair (0.643 mV in the reviewer's Monte Carlo against 0.644
+       for kT/C and 0.910 for 2kT/C), and the two factors of 2 cancel on SG13G2
+       only. On our cell the cross pair carries 0.86 of 1.08 mV on SG13G2 at tt and
+       0.49 of 1.17 mV on SKY130.
+     - serious
+     - Kept 2kT/C, which never reads more than 10 % below the latch alone. No
+       cross-pair term tried held both kits.
+     - test_latch_estimate_follows_the_latch_alone, listed misses at SKY130
+       ss_cold and ff_hot (pending, shuttra:case:latch_noise)
+   * - N3
+     - Levels fixed about zero fail a cell with a small offset. At 0.39 mV of sigma
+       an offset of 0.7 mV made the fit refuse every record, and from 0.4 mV up the
+       fits spread more.
+     - serious
+     - The deck bisects the noise-free threshold in 10 decisions before the run and
+       spreads the levels about it.
+     - noise_threshold_mv in every noise run, and the fit's refusal of an offset
+       outside its levels in tests/test_measure.py
+   * - N4
+     - In the order 0, +, −, +, − zero always follows the lower level. A memory of
+       +0.1 mV read sigma 14 % high and −0.1 mV 7.5 % low.
+     - minor
+     - A pattern of twenty in which each level follows a higher and a lower level
+       equally often.
+     - measure.NOISE_PATTERN, used by the bench and the latch comparison
+   * - N5
+     - The latch nodes are read at the metastable point, where the cross PMOS
+       conduct. The reviewer's node gave 23.1 fF there and 12.7 fF held near VDD,
+       and on our cell 9.46 and 7.16 fF on SG13G2 at tt. A resolved point would go
+       unseen.
+     - minor
+     - The post script refuses nodes more than 5 % apart. The held reading went
+       into the N1 study and is not used.
+     - tests/test_measure.py, nodes 4.9 % and 5.1 % apart each way round
+   * - N6
+     - The second method took gm as gm/ID at the evaluation current times the
+       current, so a cross NMOS turning on from zero got too little noise (gm/ID of
+       25.5 at 1 µA against 5.4 at 200 µA in the reviewer's sweep). It shares gamma
+       with the estimate, so an error there cancels.
+     - minor
+     - gm follows each device's current through a table from a replica swept from
+       0.3 µA to three times the evaluation current. gamma stays shared.
+     - the latch comparison in tests/test_second_checks.py
+   * - N7
+     - The plan's row noise_glitches reads noise.output_glitches, which the bench
+       does not print.
+     - minor
+     - Not mended here. The glitch count comes with the output stage that holds
+       its value (its own issue).
+     - pending, shuttra:row:noise_glitches and shuttra:row:output_glitches
+   * - N8
+     - The determinism test ran 100 decisions, the fit's least, so one unresolved
+       decision would stop it before it compared anything.
+     - minor
+     - 150 decisions, and the figures file and the waveform compared as text.
+     - test_noise_figures_repeat_under_one_seed
+   * - N9
+     - The noise runs are not priced against the CI budget of B4.
+     - minor
+     - .ci/run reports CPU-minutes per step pinned to two cores.
+     - the closing note of this change
+
 Found while building
 --------------------
 
@@ -812,3 +917,37 @@ Found while building
      - minor
      - Not mended here. The stretch row of 5 mV gates nothing.
      - the kickback bench at every corner; pending, shuttra:stretch:kickback
+   * - F27
+     - With a ``trrandom`` source in the noise deck and a largest time step of
+       10 ps, ngspice stopped at the first clock edge with "Timestep too small" on
+       both kits, even with the source's sigma at 0. Steps of 20, 25, 50 and 100 ps
+       ran, and so did 10 ps without the source.
+     - minor
+     - The noise deck's largest step equals the source's 50 ps hold. The latch
+       comparison's unit sources change 2.5 ps off the 5 ps grid of the clock and
+       input edges.
+     - the noise bench at every corner of both kits, and the latch comparison
+   * - F28
+     - A latch replica biased at the evaluation current, its drain on VDD, stalled
+       the noise deck's transient at the first clock edge, and a servo on its gate
+       without bounds settled at −12.8 V with gate leakage carrying the current.
+     - minor
+     - The replicas' supply is 0 V in the netlist and raised only for their own
+       steps, and the servo's gate is held between 0 and the supply.
+     - the noise bench, whose post script refuses a replica more than 1 % off its
+       current (tests/test_measure.py)
+   * - F29
+     - Our complete decks ran at about 190 % CPU although the runner sets
+       OMP_NUM_THREADS to 1. ngspice sets its own thread count for device
+       loading.
+     - minor
+     - Each complete deck's .spiceinit sets ``num_threads`` to 1.
+     - the CPU-minutes of each .ci/run step
+   * - F30
+     - shuttra.bench.decks.run read only ngspice's stdout for errors, where a
+       failed control line (a vector of another plot, a wrong ``alterparam``) is
+       reported on stderr and the run carries on. A latch deck whose noise
+       sources were never sized ran to the end and gave a clean record.
+     - minor
+     - The runner reads both streams and also fails on "Timestep too small".
+     - tests/test_second_checks.py, a deck with a failed control line

@@ -1,4 +1,5 @@
 import os
+import random
 import subprocess
 import sys
 from pathlib import Path
@@ -612,3 +613,244 @@ def test_kickback_one_falling_edge_short_is_a_bench_error():
 def test_kickback_without_a_drive_is_a_bench_error():
     with pytest.raises(BenchError, match=r"no column v\(drive_p\)"):
         measure.kickback(without(driven(9, {}), "v(drive_p)"))
+
+
+# NOISE
+
+def normal_counts(levels, counts, sigma, offset):
+    """Pairs with the +1 share at each level rounded from the Gaussian CDF, the record a perfect
+    comparator of that sigma and offset gives on average."""
+    pairs = []
+    for level, count in zip(levels, counts):
+        ones = round(count * measure.normal_cdf((level - offset) / sigma))
+        pairs += [(level, 1)] * ones + [(level, -1)] * (count - ones)
+    return pairs
+
+
+# The bench's design, 200 decisions at zero and 400 at each of +-1.6 sigma
+DESIGN = ([0.0, 0.8, -0.8], [200, 400, 400])
+
+
+def test_fit_finds_the_sigma_and_offset_of_an_exact_record():
+    fit = measure.cdf_fit(normal_counts(*DESIGN, sigma=0.5, offset=0.05))
+    assert abs(fit.sigma - 0.5) < fit.sigma_error
+    assert fit.sigma == pytest.approx(0.5, rel=0.01)
+    assert fit.offset == pytest.approx(0.05, abs=0.01)
+    assert fit.decisions == 1000
+
+
+# Hand figure of the Fisher information at 1.6 sigma, where the zeros carry no information on
+# sigma: relative error 1 / sqrt(800 x 1.6^2 x phi(1.6)^2 / (Phi(1.6) (1 - Phi(1.6)))) = 4.53 %
+def test_fit_standard_error_follows_the_fisher_information():
+    fit = measure.cdf_fit(normal_counts(*DESIGN, sigma=0.5, offset=0.0))
+    assert fit.sigma_error / fit.sigma == pytest.approx(0.0453, rel=0.05)
+
+
+# Records drawn with fixed seeds land within three standard errors of the sigma they were drawn with
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_fit_of_a_drawn_record(seed):
+    draw = random.Random(seed)
+    pairs = [(level, 1 if draw.gauss(0.1, 0.5) < level else -1)
+             for level, count in zip(*DESIGN) for _ in range(count)]
+    fit = measure.cdf_fit(pairs)
+    assert abs(fit.sigma - 0.5) < 3 * fit.sigma_error
+    assert abs(fit.offset - 0.1) < 0.1
+
+
+def test_fit_needs_its_fewest_decisions():
+    pairs = normal_counts([0.0, 1.0, -1.0], [20, 40, 40], sigma=0.8, offset=0.0)
+    assert measure.cdf_fit(pairs, min_decisions=100).decisions == 100
+    with pytest.raises(BenchError, match="100 decisions, at least 101 needed"):
+        measure.cdf_fit(pairs, min_decisions=101)
+
+
+def test_fit_refuses_a_standard_error_just_past_its_bound():
+    pairs = normal_counts(*DESIGN, sigma=0.5, offset=0.0)
+    relative = measure.cdf_fit(pairs).sigma_error / 0.5
+    measure.cdf_fit(pairs, max_relative_error=relative * 1.01)
+    with pytest.raises(BenchError, match="standard error"):
+        measure.cdf_fit(pairs, max_relative_error=relative * 0.99)
+
+
+# Offsets just inside and just outside the levels, which span -0.8 to +0.8
+@pytest.mark.parametrize("offset, inside", [(0.75, True), (-0.75, True), (0.85, False), (-0.85, False)])
+def test_fit_refuses_an_offset_outside_its_levels(offset, inside):
+    pairs = normal_counts([0.0, 0.8, -0.8, 0.4, -0.4], [200] * 5, sigma=0.5, offset=offset)
+    if inside:
+        assert measure.cdf_fit(pairs).offset == pytest.approx(offset, abs=0.03)
+    else:
+        with pytest.raises(BenchError, match="outside the levels"):
+            measure.cdf_fit(pairs)
+
+
+@pytest.mark.parametrize("case", ["all ones", "all minus ones", "clean split", "split at a mixed level"])
+def test_fit_refuses_a_record_without_overlap(case):
+    pairs = {
+        "all ones": [(level, 1) for level in (-0.8, 0.0, 0.8) for _ in range(100)],
+        "all minus ones": [(level, -1) for level in (-0.8, 0.0, 0.8) for _ in range(100)],
+        "clean split": [(level, 1 if level > 0 else -1) for level in (-0.8, 0.0, 0.8) for _ in range(100)],
+        "split at a mixed level": [(-0.8, -1)] * 100 + [(0.0, 1)] * 60 + [(0.0, -1)] * 40 + [(0.8, 1)] * 100,
+    }[case]
+    with pytest.raises(BenchError, match="part cleanly"):
+        measure.cdf_fit(pairs)
+
+
+# One +1 below the split is enough overlap for a finite sigma
+def test_fit_accepts_a_record_with_one_crossing():
+    pairs = [(-0.8, -1)] * 99 + [(-0.8, 1)] + [(0.0, 1)] * 60 + [(0.0, -1)] * 40 + [(0.8, 1)] * 100
+    assert measure.cdf_fit(pairs, max_relative_error=1).sigma > 0
+
+
+def test_fit_refuses_outputs_that_fall_as_the_level_rises():
+    pairs = [(level, -result) for level, result in normal_counts(*DESIGN, sigma=0.5, offset=0.0)]
+    with pytest.raises(BenchError, match="turn to -1"):
+        measure.cdf_fit(pairs)
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ([], "0 decisions"),
+    ([(0.0, 0)] * 200, "a decision of 0"),
+    ([(float("nan"), 1)] * 200, "finite level"),
+])
+def test_fit_refuses_an_empty_or_garbled_record(pairs, message):
+    with pytest.raises(BenchError, match=message):
+        measure.cdf_fit(pairs)
+
+
+# NOISE FIGURES
+
+NOISE_FIGURES = {
+    "preamp_gain": 4.0, "noise_density_v": 9e-9, "noise_model_v": 4e-4, "latch_gm_s": 8e-4,
+    "latch_current_a": 1e-4, "latch_target_a": 1e-4, "latch_pmos_vth_v": 0.4, "latch_gamma": 0.9,
+    "latch_node_p_f": 9.8e-15, "latch_node_n_f": 10.2e-15, "kelvin": 300.0, "noise_threshold_v": -2e-5,
+}
+
+
+def figure_lines(figures):
+    return [f"{name} = {value:g}" for name, value in figures.items()]
+
+
+def test_figures_are_read_by_name(tmp_path):
+    path = write(tmp_path / "noise_figures.txt", figure_lines(NOISE_FIGURES))
+    assert measure.read_figures(path, measure.NOISE_FIGURES) == pytest.approx(NOISE_FIGURES)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("kelvin")], "no kelvin"),
+    (lambda lines: lines + [lines[0]], "given twice"),
+    (lambda lines: lines + ["supply_v = 1.2"], "unknown figure supply_v"),
+    (lambda lines: [lines[0].replace("4", "4x")] + lines[1:], "not a number"),
+    (lambda lines: [lines[0].replace("4", "nan")] + lines[1:], "preamp_gain is nan"),
+    (lambda lines: [lines[0].replace(" = ", " ")] + lines[1:], "not a `name = value` line"),
+])
+def test_figures_refuse_a_broken_file(tmp_path, change, message):
+    path = write(tmp_path / "noise_figures.txt", change(figure_lines(NOISE_FIGURES)))
+    with pytest.raises(BenchError, match=message):
+        measure.read_figures(path, measure.NOISE_FIGURES)
+
+
+def test_figures_refuse_a_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        measure.read_figures(tmp_path / "noise_figures.txt", measure.NOISE_FIGURES)
+
+
+# By hand: factor 4 x 0.9 / (8 x 0.4) = 1.125, node 10 fF the mean of 9.8 and 10.2, 2 k 300 K / 10 fF = 8.283e-7 V^2,
+# times the factor 9.318e-7 V^2, 0.9653 mV at the latch and 0.2413 mV over a gain of 4
+def test_latch_estimate_by_hand():
+    assert measure.latch_factor(NOISE_FIGURES) == pytest.approx(1.125)
+    assert measure.latch_noise_v(NOISE_FIGURES) * 1e3 == pytest.approx(0.2413, rel=1e-3)
+
+
+def noisy(levels_mv, results):
+    """A noise bench waveform: the level column in place of the inputs, and the results."""
+    found = signals(levels_mv, results)
+    found["v(level)"] = [(time, 2 * (value - COMMON_MODE)) for time, value in found.pop("v(inp)")]
+    del found["v(inn)"], found["v(mark)"]
+    return waveform(found)
+
+
+NOISE_RECORD = normal_counts([0.0, 0.6, -0.6, 0.6, -0.6], [24] * 5, sigma=0.4, offset=0.0)
+
+
+def noise_waveform(pairs=NOISE_RECORD):
+    return noisy([level for level, _ in pairs], [result for _, result in pairs])
+
+
+# Decisions in the order of the record, which groups each level, so the waveform fits as the pairs do
+def test_noise_fits_the_decisions_of_the_waveform():
+    figures = measure.noise(noise_waveform(), NOISE_FIGURES).values
+    fit = measure.cdf_fit(NOISE_RECORD, min_decisions=100)
+    assert figures["noise_mv_rms"] == pytest.approx(fit.sigma, rel=1e-6)
+    assert figures["noise_decisions"] == 120 and figures["noise_unresolved"] == 0
+    assert figures["latch_noise_mv_rms"] == pytest.approx(0.2413, rel=1e-3)
+    assert figures["noise_total_mv_rms"] == pytest.approx((fit.sigma ** 2 + 0.2413 ** 2) ** 0.5, rel=1e-3)
+    assert figures["noise_model_mv_rms"] == pytest.approx(0.4) and figures["noise_density_nv"] == pytest.approx(9)
+
+
+def test_noise_leaves_out_an_unresolved_decision():
+    pairs = NOISE_RECORD[:1] + [(0.0, 0)] + NOISE_RECORD[1:]
+    result = measure.noise(noise_waveform(pairs), NOISE_FIGURES)
+    assert result.values["noise_unresolved"] == 1 and result.values["noise_decisions"] == 120
+    assert "1 decisions unresolved" in result.notes[0]
+
+
+# The replica's current just inside and just past 1 % of the evaluation current, either side
+@pytest.mark.parametrize("current, kept", [(1.009e-4, True), (0.991e-4, True), (1.011e-4, False), (0.989e-4, False)])
+def test_noise_needs_the_replica_at_its_evaluation_current(current, kept):
+    figures = NOISE_FIGURES | {"latch_current_a": current}
+    if kept:
+        measure.noise(noise_waveform(), figures)
+    else:
+        with pytest.raises(BenchError, match="evaluation current"):
+            measure.noise(noise_waveform(), figures)
+
+
+@pytest.mark.parametrize("name", ["latch_node_p_f", "preamp_gain", "latch_gamma"])
+def test_noise_refuses_a_figure_at_or_below_zero(name):
+    for value in (0.0, -1.0):
+        with pytest.raises(BenchError, match=f"{name} is"):
+            measure.noise(noise_waveform(), NOISE_FIGURES | {name: value})
+
+
+# A threshold of either sign is a figure, not a fault
+@pytest.mark.parametrize("threshold", [-2e-5, 2e-5])
+def test_noise_prints_a_threshold_of_either_sign(threshold):
+    figures = measure.noise(noise_waveform(), NOISE_FIGURES | {"noise_threshold_v": threshold}).values
+    assert figures["noise_threshold_mv"] == pytest.approx(threshold * 1e3)
+
+
+# Latch nodes 4.9 % and 5.1 % apart, each way round
+@pytest.mark.parametrize("first, second, kept", [(10e-15, 9.51e-15, True), (9.51e-15, 10e-15, True),
+                                                 (10e-15, 9.49e-15, False), (9.49e-15, 10e-15, False)])
+def test_noise_needs_the_latch_nodes_to_agree(first, second, kept):
+    figures = NOISE_FIGURES | {"latch_node_p_f": first, "latch_node_n_f": second}
+    if kept:
+        measure.noise(noise_waveform(), figures)
+    else:
+        with pytest.raises(BenchError, match="symmetric point"):
+            measure.noise(noise_waveform(), figures)
+
+
+def test_noise_without_the_level_column_is_a_bench_error():
+    wave = noise_waveform()
+    with pytest.raises(BenchError, match="no column v\\(level\\)"):
+        measure.noise(without(wave, "v(level)"), NOISE_FIGURES)
+
+
+def test_command_prints_the_noise_figures(tmp_path):
+    write(tmp_path / "noise.txt", wrdata(noise_waveform()))
+    write(tmp_path / "noise_figures.txt", figure_lines(NOISE_FIGURES))
+    done = run("noise", folder=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["latch_noise_mv_rms"]) == pytest.approx(0.2413, rel=1e-3)
+    assert list(printed)[0] == "noise_mv_rms" and "noise_total_mv_rms" in printed
+
+
+@pytest.mark.parametrize("broken", ["noise.txt", "noise_figures.txt"])
+def test_command_reports_a_broken_noise_file(tmp_path, broken):
+    write(tmp_path / "noise.txt", wrdata(noise_waveform()))
+    write(tmp_path / "noise_figures.txt", figure_lines(NOISE_FIGURES))
+    write(tmp_path / broken, garble((tmp_path / broken).read_text().splitlines(), 3, "1.2e+0x"))
+    done = run("noise", folder=tmp_path)
+    assert done.returncode == 2 and done.stdout.startswith("error: ") and " = " not in done.stdout

@@ -130,7 +130,7 @@ def test_build_holds_exactly_the_cells_of_the_kit(views):
     built = sorted(names(kit).values())
     assert sorted(path.stem for path in (out / "gds").iterdir()) == built
     assert sorted(path.stem for path in (out / "spice").iterdir()) == sorted(built + ["comparator"])
-    assert sorted(path.stem for path in (out / "benches").iterdir()) == ["decide", "delay", "energy", "kickback", "offset", "op", "overdrive"]
+    assert sorted(path.stem for path in (out / "benches").iterdir()) == ["decide", "delay", "energy", "kickback", "noise", "offset", "op", "overdrive"]
     assert sorted(path.name for path in out.parent.iterdir()) == [kit.name]
 
 
@@ -322,7 +322,7 @@ def test_comparator_sizes_carry_the_kit_unit(views):
 def test_benches_keep_the_supply_open_and_carry_no_models(views):
     _, out = views
     decks = sorted((out / "benches").glob("*.sp"))
-    assert [deck.stem for deck in decks] == ["decide", "delay", "energy", "kickback", "offset", "op", "overdrive"]
+    assert [deck.stem for deck in decks] == ["decide", "delay", "energy", "kickback", "noise", "offset", "op", "overdrive"]
     for deck in decks:
         text = deck.read_text()
         assert "{vdd}" in text, deck.name

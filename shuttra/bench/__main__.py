@@ -11,6 +11,7 @@ DEFAULTS = {
     "energy": list(measure.ENERGY_FILES),
     "overdrive": ["overdrive.txt"],
     "kickback": list(measure.KICKBACK_FILES),
+    "noise": [measure.NOISE_FILE, measure.NOISE_FIGURES_FILE],
 }
 USAGE = f"usage: python3 -m shuttra.bench {{{','.join(DEFAULTS)}}} [FILES...]"
 
@@ -37,6 +38,8 @@ def figures(bench, paths, given):
         return measure.overdrive(measure.read(paths[0], measure.COMMON + (measure.MARK,)))
     if bench == "kickback":
         return measure.kickbacks([measure.read(path, measure.KICKBACK) for path in paths])
+    if bench == "noise":
+        return measure.noise(measure.read(paths[0], measure.NOISE), measure.read_figures(paths[1], measure.NOISE_FIGURES))
     return offset(paths, given)
 
 

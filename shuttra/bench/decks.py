@@ -10,6 +10,9 @@ from shuttra.views.spice import helpers, templates
 # Largest transient step, which holds the delay to about 1 ps
 STEP_PS = 10
 
+# The seed signoff gives a run without mismatch samples
+SEED = 1
+
 
 def benches(root=ROOT):
     return sorted(path.name.removesuffix(".sp.j2") for path in (Path(root) / "benches").glob("*.sp.j2"))
@@ -41,16 +44,26 @@ def context(kit):
         "source_ohm": measure.SOURCE_OHM,
         "kickback_first_file": measure.KICKBACK_FILES[0],
         "kickback_held_runs": list(zip(measure.KICKBACK_HELD_MV, measure.KICKBACK_FILES[1:])),
+        "noise_pattern": measure.NOISE_PATTERN,
+        "noise_decisions": measure.NOISE_DECISIONS,
+        "noise_level_sigmas": measure.NOISE_LEVEL_SIGMAS,
+        "noise_search_sigmas": measure.NOISE_SEARCH_SIGMAS,
+        "noise_search_steps": measure.NOISE_SEARCH_STEPS,
+        "noise_step_ps": measure.NOISE_STEP_PS,
+        "noise_delay_ps": measure.NOISE_DELAY_PS,
+        "noise_file": measure.NOISE_FILE,
+        "noise_figures_file": measure.NOISE_FIGURES_FILE,
     }
 
 
-def render(kit, bench, root=ROOT, probes=False):
+def render(kit, bench, root=ROOT, probes=False, values=None):
     """The deck for signoff, which keeps {vdd} and holds no models or cells. With probes, it also
-    prints the operating points of the cell's devices, which only a schematic keeps by name."""
+    prints the operating points of the cell's devices, which only a schematic keeps by name.
+    Our own tests may change a count or a step through `values`."""
     environment = templates(Path(root) / "benches")
     environment.filters["ramp_level"] = lambda k: f"{{start+{k}*step}}"
     environment.filters["series"] = lambda params: params | {"length": 2 * params["length"]}
-    return environment.get_template(f"{bench}.sp.j2").render(context(kit) | {"probes": probes})
+    return environment.get_template(f"{bench}.sp.j2").render(context(kit) | {"probes": probes} | (values or {}))
 
 
 # COMPLETE DECKS
@@ -61,9 +74,11 @@ MODELS = {
     "sg13g2": "libs.tech/ngspice/models",
     "sky130": "libs.tech/combined/sky130.lib.spice",
 }
+# ngspice sets its own thread count for device loading, which OMP_NUM_THREADS does not lower
 STARTUP = {
-    "sg13g2": ["osdi {path}/libs.tech/ngspice/osdi/psp103.osdi", "osdi {path}/libs.tech/ngspice/osdi/r3_cmc.osdi"],
-    "sky130": ["set ngbehavior=hsa", "set ng_nomodcheck"],
+    "sg13g2": ["set num_threads=1", "osdi {path}/libs.tech/ngspice/osdi/psp103.osdi",
+               "osdi {path}/libs.tech/ngspice/osdi/r3_cmc.osdi"],
+    "sky130": ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"],
 }
 
 
@@ -97,25 +112,34 @@ def models(kit, corner):
     return lines
 
 
-def complete(kit, bench, corner, netlist, probes=False, root=ROOT):
-    """A deck that ngspice runs alone: models, corner, the cells' netlist and the bench."""
-    text = render(kit, bench, root, probes=probes)
+def complete(kit, bench, corner, netlist, probes=False, root=ROOT, seed=SEED, values=None):
+    """A deck that ngspice runs alone: models, corner, seed, the cells' netlist and the bench."""
+    text = render(kit, bench, root, probes=probes, values=values)
     title, body = text.split("\n", 1)
-    header = [title, *models(kit, corner), f".temp {corner['temp']}", f".param vdd={corner['vdd']}", netlist]
+    header = [title, *models(kit, corner), f".option seed={seed}", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", netlist]
     return "\n".join(header) + "\n" + body
 
 
-def run(kit, bench, corner, folder, netlist, probes=False, root=ROOT):
+def run(kit, bench, corner, folder, netlist, probes=False, root=ROOT, seed=SEED, values=None):
     """Runs one complete deck in `folder` on one thread and returns its printed figures."""
+    return simulate(kit, folder, complete(kit, bench, corner, netlist, probes, root, seed, values))
+
+
+def simulate(kit, folder, deck):
+    """Runs the text of a complete deck as run.sp in `folder` and returns its printed figures.
+
+    ngspice reports a failed control line on stderr and carries on, so both streams are read.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(line.format(path=kit.path) for line in STARTUP[kit.name]) + "\n")
-    (folder / "run.sp").write_text(complete(kit, bench, corner, netlist, probes, root))
+    (folder / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    trouble = [line for line in done.stdout.splitlines()
-               if re.match(r"\s*(Error|error:|Warning from checkvalid)|.*failed!", line)]
+    trouble = [line for line in (done.stdout + done.stderr).splitlines()
+               if re.match(r"\s*(Error|error:|Warning from checkvalid)|.*failed!|.*Timestep too small", line)]
     if done.returncode != 0 or trouble:
         raise RuntimeError(f"ngspice failed in {folder}: {trouble[:1] or done.returncode}")
     return figures(done.stdout)

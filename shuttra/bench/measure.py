@@ -3,6 +3,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from shuttra.bench.hand import BOLTZMANN
+
 COMMON = ("time", "v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vdd)")
 MARK = "v(mark)"
 HELD_READ_LEAD = 25e-12
@@ -152,8 +154,12 @@ def state(waveform, time):
     return 0
 
 
-def evaluations(waveform):
-    """A Decision for every rising clock edge. An edge with no falling edge after it has no result."""
+def evaluations(waveform, level=None):
+    """A Decision for every rising clock edge. An edge with no falling edge after it has no result.
+
+    The input is INP less INN at the edge, or the `level` column there for a bench whose inputs
+    carry noise around a level.
+    """
     rises = waveform.crossings("v(clk)", rising=True)
     falls = waveform.crossings("v(clk)", rising=False)
     found = []
@@ -161,15 +167,18 @@ def evaluations(waveform):
         later = bisect.bisect_right(falls, rise)
         fall = falls[later] if later < len(falls) else None
         next_rise = rises[index + 1] if index + 1 < len(rises) else None
-        input_v = waveform.at("v(inp)", rise) - waveform.at("v(inn)", rise)
+        if level is None:
+            input_v = waveform.at("v(inp)", rise) - waveform.at("v(inn)", rise)
+        else:
+            input_v = waveform.at(level, rise)
         result = None if fall is None else state(waveform, fall)
         found.append(Decision(index, rise, fall, next_rise, input_v, result))
     return found
 
 
-def decisions(waveform):
+def decisions(waveform, level=None):
     """The evaluations that have a falling edge after them, and so a result."""
-    return [decision for decision in evaluations(waveform) if decision.result is not None]
+    return [decision for decision in evaluations(waveform, level) if decision.result is not None]
 
 
 def polarity(decision, name):
@@ -544,3 +553,251 @@ def kickbacks(waveforms):
     notes = [f"{Path(name).name} gives {values['kickback_mv']:.3f} mV on one input and "
              f"{values['kickback_differential_mv']:.3f} mV differential" for name, values in runs]
     return Figures("kickback", worst, notes)
+
+
+# NOISE
+
+LEVEL = "v(level)"
+NOISE = ("time", "v(clk)", "v(outp)", "v(outn)", LEVEL, "v(vdd)")
+NOISE_FILE = "noise.txt"
+NOISE_FIGURES_FILE = "noise_figures.txt"
+
+# Twenty decisions repeated, at the threshold and at the level on each side of it, 1.6 times the
+# .noise sigma, where a fit of sigma learns most. Each level follows a level above the threshold
+# as often as one below it, so that memory of the last decision widens the CDF rather than
+# moving one side of it.
+NOISE_PATTERN = (0, 1, 1, 1, 1, -1, 1, -1, 1, -1, 1, 0, 1, 0, -1, -1, -1, -1, 0, -1)
+NOISE_DECISIONS = 1000
+NOISE_LEVEL_SIGMAS = 1.6
+
+# The noise-free threshold is bisected between -8 and +8 times the .noise sigma before the run
+NOISE_SEARCH_SIGMAS = 8
+NOISE_SEARCH_STEPS = 10
+
+# The transient sources hold each value for 50 ps, which also bounds their band. Their changes
+# start 2.5 ps off the 5 ps grid of the clock and input edges and the runs' ends, since a change
+# that fell on another breakpoint stalled ngspice.
+NOISE_STEP_PS = 50
+NOISE_DELAY_PS = 2.5
+
+# What the noise deck writes with echo, by name, in SI units
+NOISE_FIGURES = ("preamp_gain", "noise_density_v", "noise_model_v", "latch_gm_s", "latch_current_a",
+                 "latch_target_a", "latch_pmos_vth_v", "latch_gamma", "latch_node_p_f", "latch_node_n_f",
+                 "kelvin", "noise_threshold_v")
+
+# Figures that must be above zero, where the threshold may have either sign
+POSITIVE_FIGURES = NOISE_FIGURES[:-1]
+
+# The replica must carry the evaluation current within 1 %, and the two latch nodes must agree
+# within 5 %, as they do at the symmetric point a resolved latch would leave
+SERVO_TOLERANCE = 0.01
+NODE_TOLERANCE = 0.05
+
+FIT_MIN_DECISIONS = 100
+FIT_MAX_RELATIVE_ERROR = 0.25
+FIT_ITERATIONS = 100
+
+
+@dataclass(frozen=True)
+class Fit:
+    """A Gaussian CDF through decisions, in the unit of their levels."""
+
+    sigma: float
+    offset: float
+    sigma_error: float
+    decisions: int
+
+
+def normal_cdf(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2))
+
+
+def normal_density(z):
+    return math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+
+
+def separated(groups):
+    """True when some level parts the decisions, every +1 at or above it and every -1 at or below it.
+
+    Such a record has no finite sigma, since a steeper CDF always fits it better.
+    """
+    levels = sorted(groups)
+    total_low = sum(count - ones for count, ones in groups.values())
+    ones_below = 0
+    lows_above = total_low
+    for level in levels:
+        count, ones = groups[level]
+        lows_above -= count - ones
+        if ones_below == 0 and lows_above == 0:
+            return True
+        ones_below += ones
+    return False
+
+
+def cdf_fit(pairs, min_decisions=FIT_MIN_DECISIONS, max_relative_error=FIT_MAX_RELATIVE_ERROR):
+    """Sigma and offset of the Gaussian CDF that best explains (level, result) pairs, by maximum likelihood.
+
+    A result is +1 or -1, and P(+1 at x) = Phi((x - offset) / sigma). Fisher scoring runs on
+    the slope 1 / sigma and the intercept -offset / sigma, where the log-likelihood is concave.
+    The standard error of sigma comes from the Fisher information at the optimum.
+    """
+    groups = {}
+    for level, result in pairs:
+        if result not in (1, -1) or not math.isfinite(level):
+            raise BenchError(f"a decision of {result!r} at {level!r}, where +1 or -1 at a finite level is needed")
+        count, ones = groups.get(level, (0, 0))
+        groups[level] = (count + 1, ones + (result > 0))
+
+    total = sum(count for count, _ in groups.values())
+    if total < min_decisions:
+        raise BenchError(f"{total} decisions, at least {min_decisions} needed for a CDF fit")
+    if separated(groups):
+        raise BenchError(f"the {total} decisions part cleanly at one level, so they give no sigma")
+
+    levels = sorted(groups)
+    spread = max(levels) - min(levels)
+    slope, intercept = 1 / spread, 0.0
+
+    def likelihood(slope, intercept):
+        found = 0.0
+        for level, (count, ones) in groups.items():
+            probability = min(max(normal_cdf(slope * level + intercept), 1e-300), 1 - 1e-16)
+            found += ones * math.log(probability) + (count - ones) * math.log(1 - probability)
+        return found
+
+    for _ in range(FIT_ITERATIONS):
+        score_slope = score_intercept = 0.0
+        information = [0.0, 0.0, 0.0]
+        for level, (count, ones) in groups.items():
+            z = slope * level + intercept
+            probability = min(max(normal_cdf(z), 1e-300), 1 - 1e-16)
+            density = normal_density(z)
+            spread_of_result = probability * (1 - probability)
+            residual = density * (ones - count * probability) / spread_of_result
+            weight = count * density ** 2 / spread_of_result
+            score_slope += residual * level
+            score_intercept += residual
+            information[0] += weight * level * level
+            information[1] += weight * level
+            information[2] += weight
+        determinant = information[0] * information[2] - information[1] ** 2
+        step_slope = (information[2] * score_slope - information[1] * score_intercept) / determinant
+        step_intercept = (information[0] * score_intercept - information[1] * score_slope) / determinant
+
+        # Halve a step that lowers the likelihood
+        before = likelihood(slope, intercept)
+        scale = 1.0
+        while likelihood(slope + scale * step_slope, intercept + scale * step_intercept) < before and scale > 1e-6:
+            scale /= 2
+        slope += scale * step_slope
+        intercept += scale * step_intercept
+        if abs(step_slope) <= 1e-10 * abs(slope) and abs(step_intercept) <= 1e-10 * (abs(intercept) + abs(slope) * spread):
+            break
+    else:
+        raise BenchError(f"the CDF fit of {total} decisions did not settle in {FIT_ITERATIONS} steps")
+
+    if slope <= 0:
+        raise BenchError(f"the {total} decisions turn to -1 as the level rises")
+    sigma = 1 / slope
+    offset = -intercept / slope
+    if not min(levels) <= offset <= max(levels):
+        raise BenchError(f"the fitted offset {offset:.6g} lies outside the levels "
+                         f"{min(levels):.6g} to {max(levels):.6g}, so sigma is extrapolated")
+    sigma_error = math.sqrt(information[2] / determinant) / slope ** 2
+    if sigma_error > max_relative_error * sigma:
+        raise BenchError(f"sigma {sigma:.6g} has a standard error of {100 * sigma_error / sigma:.1f} %, "
+                         f"above the {100 * max_relative_error:g} % a fit may have")
+    return Fit(sigma, offset, sigma_error, total)
+
+
+def read_figures(path, names):
+    """The `name = value` lines of a file a deck wrote with echo, each of `names` once and nothing else."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot be read ({error})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise BenchError(f"{path} line {number}: not a `name = value` line: {line.strip()[:80]}")
+        name, _, value = words
+        if name not in names:
+            raise BenchError(f"{path} line {number}: unknown figure {name}")
+        if name in found:
+            raise BenchError(f"{path} line {number}: {name} is given twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{path} line {number}: {name} is not a number: {value}") from None
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{path} line {number}: {name} is {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def latch_factor(figures):
+    """The StrongARM's integration factor 4 gamma / ((gm/ID) |Vthp|) of its input pair."""
+    return 4 * figures["latch_gamma"] / (figures["latch_gm_s"] / figures["latch_current_a"] * figures["latch_pmos_vth_v"])
+
+
+def latch_noise_v(figures):
+    """The latch's noise referred to the comparator input, in V rms.
+
+    The differential kT/C of its two integration nodes, times the integration factor,
+    over the preamplifier's gain.
+    """
+    node = (figures["latch_node_p_f"] + figures["latch_node_n_f"]) / 2
+    variance = 2 * BOLTZMANN * figures["kelvin"] / node * latch_factor(figures)
+    return math.sqrt(variance) / figures["preamp_gain"]
+
+
+def noise(waveform, figures):
+    """The fitted input noise of the decisions, the .noise model's sigma, the latch's estimate and
+    their root-sum-square, in mV rms.
+
+    A decision still unresolved at the falling edge sat within the latch's metastable window,
+    so it is left out of the fit and counted.
+    """
+    for name in NOISE_FIGURES:
+        if name not in figures:
+            raise BenchError(f"no figure {name} from the noise deck")
+    for name in POSITIVE_FIGURES:
+        if not figures[name] > 0:
+            raise BenchError(f"{name} is {figures[name]:.6g} in the noise deck, where it must be above zero")
+    target = figures["latch_target_a"]
+    if abs(figures["latch_current_a"] - target) > SERVO_TOLERANCE * target:
+        raise BenchError(f"the latch replica carries {figures['latch_current_a'] * 1e6:.3f} uA, "
+                         f"not its evaluation current of {target * 1e6:.3f} uA")
+    nodes = figures["latch_node_p_f"], figures["latch_node_n_f"]
+    if abs(nodes[0] - nodes[1]) > NODE_TOLERANCE * max(nodes):
+        raise BenchError(f"the latch nodes measure {nodes[0] * 1e15:.3f} and {nodes[1] * 1e15:.3f} fF, "
+                         f"more than {100 * NODE_TOLERANCE:g} % apart, so the latch was not at its symmetric point")
+
+    waveform.column(LEVEL)
+    made = decisions(waveform, LEVEL)
+    resolved = [(decision.input_v * 1e3, decision.result) for decision in made if decision.result != 0]
+    unresolved = len(made) - len(resolved)
+    fit = cdf_fit(resolved)
+
+    latch = latch_noise_v(figures) * 1e3
+    notes = [f"{unresolved} decisions unresolved at the falling edge, left out of the fit"] if unresolved else []
+    return Figures("noise", {
+        "noise_mv_rms": fit.sigma,
+        "noise_error_mv_rms": fit.sigma_error,
+        "noise_offset_mv": fit.offset,
+        "noise_threshold_mv": figures["noise_threshold_v"] * 1e3,
+        "noise_model_mv_rms": figures["noise_model_v"] * 1e3,
+        "noise_density_nv": figures["noise_density_v"] * 1e9,
+        "latch_noise_mv_rms": latch,
+        "latch_factor": latch_factor(figures),
+        "latch_node_ff": (figures["latch_node_p_f"] + figures["latch_node_n_f"]) / 2 * 1e15,
+        "preamp_gain": figures["preamp_gain"],
+        "noise_total_mv_rms": math.hypot(fit.sigma, latch),
+        "noise_decisions": fit.decisions,
+        "noise_unresolved": unresolved,
+    }, notes)

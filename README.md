@@ -195,6 +195,7 @@ and shuttra.bench reads the decisions from them as the bench's `post` command.
 | energy | energy_fj, energy_1ghz_fj, energy_clock_fj, energy_clock_1ghz_fj, output_toggles, output_toggles_1ghz, review_energy_fj | ±1 mV changing sign every period, 2 warm-up periods and 8 measured ones at 500 MHz, then again at 1 GHz after `alterparam` of the period. Energy per decision is the VDD source's charge (bias branch included) plus the clock source's charge from the start of each rising edge to the start of the falling edge, times VDD. The review's 143 fJ per decision is printed beside it, computed from 143 µW at 1 GS/s |
 | overdrive | delay_100uv_ps, delay_1mv_ps, delay_10mv_ps, delay_100mv_ps | 16 decisions, each overdrive of each sign after 200 mV of the other sign. The worse sign's delay, measured as in the delay bench. A decision that does not hold its sign until the next rising edge gives no figure, and one that settles after CLK falls is noted |
 | kickback | kickback_mv, kickback_differential_mv | inputs driven through 1 kΩ each from ideal sources about the common mode, first 1 mV apart changing sign every period, then 10 mV and 100 mV held. Each input's largest excursion from its own source over 8 periods after one period of settling, the worst of the three runs |
+| noise | noise_mv_rms, noise_error_mv_rms, noise_offset_mv, noise_threshold_mv, noise_model_mv_rms, noise_density_nv, latch_noise_mv_rms, latch_factor, latch_node_ff, preamp_gain, noise_total_mv_rms, noise_decisions, noise_unresolved | `.noise` of the preamplifier with CLK low gives the white input density and the model's sigma. `alterparam` and `reset` size one `trrandom` source in series with the input, held 50 ps. A bisection with the source off finds the threshold, and 1000 decisions at it and at ±1.6 times the model's sigma about it are fitted to a Gaussian CDF. The latch's estimate is the two-node kT/C of its latch nodes (their AC admittance with CLK high) times 4γ / ((gm/ID)·\|Vthp\|) of a replica input device at the evaluation current, over the gain. The total is the root-sum-square |
 
 Two tests check the energy bench's clock share. The clock pin's small-signal
 capacitance at 97 clock levels from 0 to VDD, integrated over the swing and times VDD,
@@ -202,6 +203,15 @@ must give the share within 5 %. The bench run on two kit MIM capacitors in place
 cell, one of them on a node that falls while CLK is high, must find 3·C·VDD² per period
 within 10 %. Design decisions ahead of the build (section Clock charge of the energy
 bench) gives the reasons for the window and the kickback inputs.
+
+Three tests check the noise bench. With CLK held low, the sources sized by the
+bench's own deck must give the preamplifier's output an rms within 15 % of the
+`.noise` integral of that output, at tt and ss_hot. The latch alone, with a noise
+current of 4kTγ·gm across each of its NMOS devices, gm read at the device's current
+from a replica's sweep, must give a fitted sigma within a factor of 1.5 of the bench's
+latch estimate at tt, ss_cold and ff_hot. Two runs under
+one seed must print the same figures. Design decisions ahead of the build (section
+Noise bench) gives the sources' 50 ps hold and the estimate's parts.
 
 Our own tests render the same benches as complete decks, with the models of a
 corner of the locked limits, and run them with ngspice directly
@@ -217,4 +227,5 @@ while the fault stands and fails once it is mended, until the mark is taken off.
 |---|---|
 | tests/test_second_checks.py::test_delay_follows_the_latch_time_constant[sg13g2] | the SG13G2 latch nodes hover near 0.57 V for about 150 ps at tt before they part, which the hand delay leaves out, so the delay reads 2.1 times the hand figure |
 | tests/test_second_checks.py::test_delay_falls_with_overdrive[sg13g2-tt] and [sg13g2-ss_cold] | the SG13G2 preamplifier has not recovered from 200 mV by the end of the 1 ns low phase, so 0.1 mV of the other sign is decided with the old sign and the bench prints no delay for it |
+| tests/test_second_checks.py::test_latch_estimate_follows_the_latch_alone[ss_cold-sky130] and [ff_hot-sky130] | on SKY130 the latch estimate's two-node 2kT/C reads 1.6 and 1.7 times the noise of the latch alone, whose cross pair carries less of it than on SG13G2 |
 
