@@ -281,7 +281,8 @@ the netlist that signoff supplies.
 - Decisions are read at each falling edge. One still unresolved there sat in the
   latch's metastable window, and it is left out of the fit and counted.
 
-Two choices depart from the plan's "decisions at zero input".
+Two choices about the levels go beyond the plan, and the first departs from its
+"decisions at zero input".
 
 - The deck first bisects the noise-free threshold between −8 and +8 times the
   model's sigma, in 10 single decisions from a fresh start, and spreads the levels
@@ -289,8 +290,8 @@ Two choices depart from the plan's "decisions at zero input".
   levels about zero made the fit refuse every record of a cell whose offset was
   0.7 mV at 0.39 mV of sigma (design review N3).
 - The levels follow a pattern of twenty in which each level comes after a level
-  above the threshold as often as after one below it. In the plan's order of five,
-  zero always followed the lower level, and a memory of 0.1 mV moved sigma by 7 to
+  above the threshold as often as after one below it. In the order of five we first
+  drew, zero always followed the lower level, and a memory of 0.1 mV moved sigma by 7 to
   14 % (design review N4).
 
 The 50 ps hold sets the sources' band. A white source at the input also reaches the

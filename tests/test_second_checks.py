@@ -387,10 +387,10 @@ def latch_comparison(kit_name, corner_name, folder):
 
 @pytest.fixture(scope="module")
 def latch_noise(tmp_path_factory):
-    """Every kit and corner of the comparison, run side by side on the machine's cores."""
+    """Every kit and corner of the comparison, run side by side on the cores this process may use."""
     cases = [(kit, corner) for kit in KITS for corner in LATCH_CORNERS]
     folder = tmp_path_factory.mktemp("latch-noise")
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         found = pool.map(lambda case: latch_comparison(*case, folder / "-".join(case)), cases)
         return dict(zip(cases, found))
 
