@@ -305,6 +305,10 @@ PREAMPLIFIER = ("XPA", "XPB", "XRA", "XRB", "XMR", "XMT")
 NOISY = {"XLA": ("drain_n", "latch_tail", "input"), "XLB": ("drain_p", "latch_tail", "input"),
          "XNA": ("latch_n", "drain_n", "cross"), "XNB": ("latch_p", "drain_p", "cross")}
 
+# A servo's 10 MOhm leaks up to VDD / 10 MOhm of its set current, so each replica must reach its
+# current within 1 % and that leak. The tables pair each gm with the current reached.
+SERVO_LEAK_A = 0.2e-6
+
 # Below the sweep gm falls linearly to that of 0.1 uA at zero current, which keeps the square root's
 # derivative finite, and above it gm holds its last value
 FLOOR_A = 1e-7
@@ -312,7 +316,7 @@ TOP_A = 1.0
 
 # Listed misses of the latch comparison, by kit and corner
 LATCH_MISSES = {
-    ("sky130", corner): "listed miss: on SKY130 the estimate's two-node 2kT/C reads up to 1.6 times the latch "
+    ("sky130", corner): "listed miss: on SKY130 the estimate's two-node 2kT/C reads up to 1.7 times the latch "
                         "alone, whose cross pair carries less of the noise than on SG13G2"
     for corner in ("ss_cold", "ff_hot")
 }
@@ -370,6 +374,9 @@ def latch_comparison(kit_name, corner_name, folder):
     currents = sweep_currents(kit)
     printed = decks.run(kit, "latch_replicas", corner, folder / "replicas", "", root=CASES,
                         values={"latch_currents": currents})
+    for pair in ("input", "cross"):
+        reached = [printed[f"{pair}_current_{index}"] for index in range(len(currents))]
+        assert all(abs(got - wanted) <= 0.01 * wanted + SERVO_LEAK_A for got, wanted in zip(reached, currents)), reached
     tables = {pair: gm_points(printed, pair, len(currents)) for pair in ("input", "cross")}
     scales = {pair: (4 * hand.BOLTZMANN * printed["kelvin"] * printed[f"{pair}_gamma"] / (2 * LATCH_STEP_PS * 1e-12)) ** 0.5
               for pair in ("input", "cross")}

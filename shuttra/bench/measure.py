@@ -745,14 +745,18 @@ def latch_factor(figures):
     return 4 * figures["latch_gamma"] / (figures["latch_gm_s"] / figures["latch_current_a"] * figures["latch_pmos_vth_v"])
 
 
+def latch_node_f(figures):
+    """The capacitance of one latch node, the mean of the two."""
+    return (figures["latch_node_p_f"] + figures["latch_node_n_f"]) / 2
+
+
 def latch_noise_v(figures):
     """The latch's noise referred to the comparator input, in V rms.
 
     The differential kT/C of its two integration nodes, times the integration factor,
     over the preamplifier's gain.
     """
-    node = (figures["latch_node_p_f"] + figures["latch_node_n_f"]) / 2
-    variance = 2 * BOLTZMANN * figures["kelvin"] / node * latch_factor(figures)
+    variance = 2 * BOLTZMANN * figures["kelvin"] / latch_node_f(figures) * latch_factor(figures)
     return math.sqrt(variance) / figures["preamp_gain"]
 
 
@@ -795,7 +799,7 @@ def noise(waveform, figures):
         "noise_density_nv": figures["noise_density_v"] * 1e9,
         "latch_noise_mv_rms": latch,
         "latch_factor": latch_factor(figures),
-        "latch_node_ff": (figures["latch_node_p_f"] + figures["latch_node_n_f"]) / 2 * 1e15,
+        "latch_node_ff": latch_node_f(figures) * 1e15,
         "preamp_gain": figures["preamp_gain"],
         "noise_total_mv_rms": math.hypot(fit.sigma, latch),
         "noise_decisions": fit.decisions,
