@@ -681,6 +681,57 @@ our cell (Design decisions ahead of the build, section Noise bench).
      - .ci/run reports CPU-minutes per step pinned to two cores.
      - the closing note of this change
 
+Probes of the checks and measurements
+-------------------------------------
+
+At review the checks were probed with layout cases and code mutants kept outside the
+project (issue "Repairs from the review"). Four kinds of slip got through, each now
+with its case in our tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A ptap ring with 14 cuts along its bottom and none elsewhere passed the ring
+       check, which asked for one cut of each layer anywhere over the loop.
+     - serious
+     - Each edge of the loop's hole faces one side, the part of the loop straight
+       across from it, and every cut layer must reach along every side. A hole
+       edge shorter than one cut is a jog and not a side.
+     - tests/test_checks.py, each side bare in turn, mcon bare on one side on
+       SKY130, one cut left on each side and a notched hole passing
+   * - P2
+     - A crosspair whose ring metal1 was shorted to S passed, since the check only
+       asked that the ring's net carry B.
+     - serious
+     - The ring's metal1 net must carry its own label and no other.
+     - tests/test_checks.py, S's metal2 strap dropped onto the ring of each
+       ring-bearing pair and mirror, and a second port label on each ring type
+   * - P3
+     - A check of the loop alone, not of the n-well inside the loop's hole,
+       survived, as no test put a hole in the well inside an nwell ring.
+     - minor
+     - The check already covers the hole. The case is added.
+     - tests/test_checks.py, a one grid step hole in the well in the middle of
+       the ring's hole and against its side
+   * - P4
+     - Three mutants of shuttra.bench.measure survived. The held-output read after
+       the rising edge instead of before it, the delay at the last rise through
+       half the supply instead of the first, and a strict comparison at half the
+       supply instead of an inclusive one.
+     - minor
+     - The measurements were right. Synthetic waveforms that tell each mutant
+       apart are added, each with its known answer.
+     - tests/test_measure.py, outputs changing within 30 ps after the next edge
+       (decide and overdrive), outputs flipped 45 ps before it, an output rising
+       twice in one decision, and one resting exactly at half the supply
+
 Found while building
 --------------------
 

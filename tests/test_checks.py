@@ -174,6 +174,44 @@ def test_ring_without_one_layer_of_cuts_is_not_contacted(kit, tmp_path):
         fails(verdict(kit, path, ring), f"ring not contacted: no {cut} ")
 
 
+def test_ring_contacted_along_one_side_alone_is_not_contacted_all_round(kit, tmp_path):
+    path = layouts.ring_contacted_on_one_side(kit, tmp_path / "diffpair.gds", "bottom")
+    fails(verdict(kit, path, ring), "ring not contacted all round: no contact along the side")
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_with_one_side_bare_is_not_contacted_all_round(kit, tmp_path, side):
+    path = layouts.ring_side_bare(kit, tmp_path / "diffpair.gds", [side])
+    result = verdict(kit, path, ring)
+    fails(result, "ring not contacted all round: no contact along the side")
+    assert where(layouts.loop_sides(layouts.Drawn(kit))[side]) in result.text, result.line()
+
+
+def test_ring_with_one_cut_on_each_side_passes(kit, tmp_path):
+    path = layouts.ring_side_bare(kit, tmp_path / "diffpair.gds", ["bottom", "top", "left", "right"], keep=1)
+    result = verdict(kit, path, ring)
+    passes(result)
+    assert "along all 4 sides" in result.text, result.line()
+
+
+def test_ring_with_a_notch_in_its_hole_passes(kit, tmp_path):
+    result = verdict(kit, layouts.ring_notched(kit, tmp_path / "diffpair.gds"), ring)
+    passes(result)
+    assert "along all 5 sides" in result.text, result.line()
+
+
+def test_nwell_ring_with_one_side_bare_is_not_contacted_all_round(kit, tmp_path):
+    path = layouts.ring_side_bare(kit, tmp_path / "nwell_ring.gds", ["left"], name="nwell_ring", kind="nwell")
+    fails(verdict(kit, path, ring), "ring not contacted all round")
+
+
+# Only SKY130 has a second cut layer (mcon) between its tap and metal1
+def test_ring_with_one_side_bare_of_its_upper_cut_is_not_contacted_all_round(tmp_path):
+    kit = load("sky130")
+    path = layouts.ring_side_bare(kit, tmp_path / "diffpair.gds", ["right"], roles=["local_contact"])
+    fails(verdict(kit, path, ring), "ring not contacted all round: no local_contact along the side")
+
+
 def test_metal_loop_within_the_tap_width_is_open(kit, tmp_path):
     path = layouts.ring_metal_spot_loop(kit, tmp_path / "diffpair.gds")
     fails(verdict(kit, path, ring), "ring metal open")
@@ -205,6 +243,24 @@ def test_nwell_ring_metal_away_from_its_label_fails(kit, tmp_path):
     fails(verdict(kit, path, ring), "does not reach label VDD")
 
 
+# Every ring-bearing cell whose port S runs on a metal2 strap
+SHORTED = {"diffpair": "ptap", "crosspair_nmos": "ptap", "mirror_nmos": "ptap",
+           "crosspair_pmos": "nwell", "mirror_pmos": "nwell"}
+
+
+@pytest.mark.parametrize("cell", SHORTED)
+def test_ring_metal_shorted_to_another_port_fails(kit, tmp_path, cell):
+    path = layouts.ring_shorted(kit, tmp_path / f"{cell}.gds", cell, "S", SHORTED[cell])
+    fails(verdict(kit, path, ring), "ring metal shorted to another port", "carries B, S")
+
+
+@pytest.mark.parametrize("cell, kind, net, port", [("ptap_ring", "ptap", "VSS", "VDD"), ("nwell_ring", "nwell", "VDD", "VSS"),
+                                                   ("diffpair", "ptap", "B", "GA")])
+def test_ring_metal_with_a_second_port_label_fails(kit, tmp_path, cell, kind, net, port):
+    path = layouts.ring_labelled_twice(kit, tmp_path / f"{cell}.gds", cell, port, kind)
+    fails(verdict(kit, path, ring), "ring metal shorted to another port", ", ".join(sorted([net, port])))
+
+
 def test_nwell_ring_around_a_pmos_row_passes(kit, tmp_path):
     result = verdict(kit, layouts.pmos_in_nwell_ring(kit, tmp_path / "nwell_ring.gds"), ring)
     passes(result)
@@ -214,6 +270,12 @@ def test_nwell_ring_around_a_pmos_row_passes(kit, tmp_path):
 @pytest.mark.parametrize("whole", [True, False], ids=["removed", "cut to the hole"])
 def test_nwell_ring_outside_its_well_fails(kit, tmp_path, whole):
     path = layouts.well_cut(kit, tmp_path / "nwell_ring.gds", whole)
+    fails(verdict(kit, path, ring), "ring outside its well", f"the {kit.tech.roles['nwell']} leaves")
+
+
+@pytest.mark.parametrize("place", ["middle", "edge"])
+def test_nwell_ring_over_a_hole_in_its_well_fails(kit, tmp_path, place):
+    path = layouts.well_hole(kit, tmp_path / "nwell_ring.gds", place)
     fails(verdict(kit, path, ring), "ring outside its well", f"the {kit.tech.roles['nwell']} leaves")
 
 

@@ -27,14 +27,14 @@ def outputs(result, supply):
     return {1: (supply, 0.0), -1: (0.0, supply), 0: (supply / 2, supply / 2)}[result]
 
 
-def signals(inputs_mv, results, delays_ps=None, marks=None, supplies=None, held=None):
+def signals(inputs_mv, results, delays_ps=None, marks=None, supplies=None, held=None, held_lead_ps=None):
     """Breakpoints of one decision a period, as the benches run them.
 
     Decision k evaluates from the rising edge at (k + 1/2) periods, its input, mark
     and supply change at the falling edge k periods in, and its deciding output
     crosses mid-rail delays_ps[k] after the rising edge. The outputs start at
-    mid-rail and hold each result, or move to held[k] halfway through the low phase
-    after decision k when it differs.
+    mid-rail and hold each result, or move to held[k] when it differs, halfway
+    through the low phase after decision k or held_lead_ps before the next rising edge.
     """
     count = len(inputs_mv)
     delays_ps = delays_ps or [100.0] * count
@@ -64,7 +64,8 @@ def signals(inputs_mv, results, delays_ps=None, marks=None, supplies=None, held=
         for side, value, later in zip(("v(outp)", "v(outn)"), decided, kept):
             move(found[side], rise + delays_ps[k] * 1e-12, value)
             if held[k] != results[k]:
-                move(found[side], (k + 1.25) * PERIOD, later)
+                when = (k + 1.25) * PERIOD if held_lead_ps is None else (k + 1.5) * PERIOD - held_lead_ps * 1e-12
+                move(found[side], when, later)
     return found
 
 
@@ -136,6 +137,28 @@ def test_delay_counts_a_marked_edge_when_the_run_ends_on_its_falling_edge():
     assert measure.delay(wave).values["delay_ps"] == pytest.approx(350.0, abs=0.5)
 
 
+# OUTP rises through mid-rail 300 ps after the edge, dips under it from 500 ps and rises again at 700 ps
+def test_delay_is_the_first_rise_of_the_deciding_output():
+    found = signals([200, -200, 1], [1, -1, 1], delays_ps=[100, 100, 300], marks=[0, 0, 1])
+    rise = 2.5 * PERIOD
+    found["v(outp)"] = sorted(found["v(outp)"] + [(rise + 485e-12, VDD), (rise + 515e-12, 0.1),
+                                                  (rise + 685e-12, 0.1), (rise + 715e-12, VDD)])
+    wave = waveform(found)
+    assert len([time for time in wave.crossings("v(outp)", rising=True) if time > rise]) == 2
+    assert measure.delay(wave).values["delay_ps"] == pytest.approx(300.0, abs=0.5)
+
+
+# OUTP reaches exactly half the supply 200 ps after the edge, stays there for 200 ps, then rises
+def test_delay_counts_an_output_that_reaches_half_the_supply():
+    found = signals([200, -200, 1], [1, -1, 1], delays_ps=[100, 100, 900], marks=[0, 0, 1])
+    rise = 2.5 * PERIOD
+    found["v(outp)"] = [point for point in found["v(outp)"] if point[0] < rise] + [
+        (rise, 0.0), (rise + 200e-12, VDD / 2), (rise + 400e-12, VDD / 2), (rise + 430e-12, VDD)]
+    wave = waveform(found)
+    assert VDD / 2 in wave.column("v(outp)")
+    assert measure.delay(wave).values["delay_ps"] == pytest.approx(200.0, abs=0.01)
+
+
 def test_delay_without_a_mark_is_a_bench_error():
     with pytest.raises(BenchError, match="marked"):
         measure.delay(bench([200, -1], [1, -1]))
@@ -151,6 +174,22 @@ def test_decide_counts_a_wrong_decision():
 def test_decide_counts_a_wrong_held_output():
     figures = measure.decide(bench([200, -1, -200, 1], [1, -1, -1, 1], held=[1, -1, 1, 1]))
     assert figures.values == {"wrong_decisions": 0, "wrong_held_outputs": 1}
+
+
+# Decision 1's outputs move from its rising edge to 30 ps after it, so a read after the edge
+# would find them already changed
+def test_decide_reads_the_held_outputs_before_the_rising_edge():
+    figures = measure.decide(bench([200, -200, 200], [1, -1, 1], delays_ps=[100, 15, 100]))
+    assert figures.values == {"wrong_decisions": 0, "wrong_held_outputs": 0}
+
+
+# Decision 0's outputs flip 45 ps before the next rising edge, which sets them right again
+# 15 ps after it, so a read after the edge would miss the flip
+def test_decide_counts_outputs_flipped_just_before_the_rising_edge():
+    figures = measure.decide(bench([200, 200, -200], [1, 1, -1], delays_ps=[100, 15, 100],
+                                   held=[-1, 1, -1], held_lead_ps=45))
+    assert figures.values == {"wrong_decisions": 0, "wrong_held_outputs": 1}
+    assert figures.notes == ["outputs at 2.975 ns held -1 after decision 0 at 1.00 ns gave +1"]
 
 
 def test_decide_counts_an_unresolved_result_as_wrong():
@@ -518,6 +557,14 @@ def test_overdrive_notes_a_decision_settling_after_the_falling_edge(delay, late)
     figures = measure.overdrive(overdriven([(delay, 310)] + OVERDRIVE_DELAYS[1:]))
     assert figures.values == pytest.approx(OVERDRIVE_WORST | {"delay_100uv_ps": delay}, abs=0.5)
     assert figures.lines()[4:] == late
+
+
+# The unmarked decision after the 1 mV one moves the outputs within 30 ps of its rising edge
+def test_overdrive_reads_the_held_decision_before_the_next_rising_edge():
+    wave = bench([-200, 1, -200], [-1, 1, -1], delays_ps=[100, 250, 15], marks=[0, 1, 0])
+    figures = measure.overdrive(wave, overdrives_mv=(1,))
+    assert figures.values == pytest.approx({"delay_1mv_ps": 250.0}, abs=0.5)
+    assert figures.notes == []
 
 
 def test_overdrive_names_a_fraction_of_a_millivolt():

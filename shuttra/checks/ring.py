@@ -51,7 +51,7 @@ def judge(view, kind, net):
             if kind == "nwell":
                 inside += f" inside its {view.tech.roles['nwell']}"
             return True, (f"closed {kind} loop {inside}, closed metal1 loop over it "
-                          f"with {contacts} contacts, reaching label {net}")
+                          f"with {contacts}, reaching label {net} alone")
         problems.append(problem)
     return False, problems[0]
 
@@ -113,23 +113,51 @@ def cuts(tech):
 
 
 def strap(view, kind, net, loop):
-    """What is wrong with the metal1 over a closed tap loop (or None), and its count of
-    tap contacts."""
+    """What is wrong with the metal1 over a closed tap loop (or None), and how its tap
+    contacts lie. Every cut layer must reach the tap along every side of the loop."""
     inside = enclosed(loop)
     over = coherent(view.region("metal1") & db.Region(loop))
     # A closed strap runs round the loop's hole, not round some spot within the loop's width
     straps = [p for p in over.each() if p.holes() and not (enclosed(p) & inside).is_empty()]
     if not straps:
         bare = db.Region(loop) - view.region("metal1")
-        return f"ring metal open: the metal1 over the {kind} loop is no closed loop (bare tap at {view.where(bare.bbox())})", 0
+        return f"ring metal open: the metal1 over the {kind} loop is no closed loop (bare tap at {view.where(bare.bbox())})", ""
     metal = db.Region(straps[0])
-    counts = {cut: view.region(cut).inside(metal).count() for cut in cuts(view.tech)}
-    for cut, count in counts.items():
-        if not count:
-            return f"ring not contacted: no {cut} within the metal1 over the {kind} loop", 0
-    contacts = counts["contact"]
+    found = {cut: view.region(cut).inside(metal) for cut in cuts(view.tech)}
+    for cut, shapes in found.items():
+        if shapes.is_empty():
+            return f"ring not contacted: no {cut} within the metal1 over the {kind} loop", ""
+        for side in sides(loop, narrowest(shapes)):
+            if shapes.overlapping(side).is_empty():
+                return (f"ring not contacted all round: no {cut} along the side of the {kind} loop "
+                        f"at {view.where(side.bbox())}"), ""
+    count = len(sides(loop, narrowest(found["contact"])))
+    contacts = f"{found['contact'].count()} contacts along all {count} sides"
+
     labels = view.nets.labels("metal1", metal)
+    carries = ", ".join(sorted(labels)) or "no label"
     if net not in labels:
-        carries = ", ".join(sorted(labels)) or "no label"
         return f"ring metal does not reach label {net}: the ring's metal1 net carries {carries}", contacts
+    if len(labels) > 1:
+        return f"ring metal shorted to another port: the ring's metal1 net carries {carries}", contacts
     return None, contacts
+
+
+def narrowest(shapes):
+    return min(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in shapes.each())
+
+
+def sides(loop, least=0):
+    """The sides of a loop, one for each edge of its hole at least `least` long: the part of
+    the loop straight across from that edge. A shorter edge is a jog that no cut fits across."""
+    reach = max(loop.bbox().width(), loop.bbox().height())
+    whole = db.Region(loop)
+    found = []
+    for hole in range(1, loop.holes() + 1):
+        for edge in loop.each_edge(hole):
+            if edge.length() < least:
+                continue
+            # A normalised polygon's hole runs so that the loop lies on the inner side of each edge
+            across = coherent(db.Edges([edge]).extended_in(reach) & whole)
+            found += [db.Region(piece) for piece in across.each() if piece.touches(edge)]
+    return found

@@ -195,6 +195,88 @@ def ring_contacts_removed(kit, path, roles):
     return cell.write(path)
 
 
+def loop_sides(cell, kind="ptap"):
+    """The four sides of the ring's tap loop, each the part straight across from one edge of
+    its hole, as the ring check takes them."""
+    _loop, outer, hole = cell.tap_loop(kind)
+    return {
+        "bottom": box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top": box(hole.left, hole.top, hole.right, outer.top),
+        "left": box(outer.left, hole.bottom, hole.left, hole.top),
+        "right": box(hole.right, hole.bottom, outer.right, hole.top),
+    }
+
+
+def ring_side_bare(kit, path, sides, keep=0, name="diffpair", kind="ptap", roles=CUTS):
+    """The ring with every cut of those of `roles` the kit has taken off each of `sides`,
+    except the first `keep` cuts of each layer there, counted from the lower left."""
+    cell = Drawn(kit, name)
+    bands = loop_sides(cell, kind)
+    for side in sides:
+        band = db.Region(bands[side])
+        for role in [role for role in roles if role in cell.tech.roles]:
+            cuts = cell.region(role)
+            along = sorted(cuts.interacting(band).each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+            cell.replace(role, cuts - db.Region(along[keep:]))
+    return cell.write(path)
+
+
+def ring_contacted_on_one_side(kit, path, side="bottom"):
+    """The ring's cuts left along `side` alone, with the corners of the row that holds them."""
+    cell = Drawn(kit)
+    loop, outer, hole = cell.tap_loop()
+    rows = {
+        "bottom": box(outer.left, outer.bottom, outer.right, hole.bottom),
+        "top": box(outer.left, hole.top, outer.right, outer.top),
+        "left": box(outer.left, outer.bottom, hole.left, outer.top),
+        "right": box(hole.right, outer.bottom, outer.right, outer.top),
+    }
+    kept = db.Region(rows[side])
+    for role in [role for role in CUTS if role in cell.tech.roles]:
+        cuts = cell.region(role)
+        cell.replace(role, cuts.not_interacting(loop) + cuts.interacting(loop).interacting(kept))
+    return cell.write(path)
+
+
+def ring_notched(kit, path):
+    """The ring's tap and straps grown into its hole by one grid step, two steps along the
+    middle of its left side, which leaves three hole edges shorter than any cut."""
+    cell = Drawn(kit)
+    _loop, _outer, hole = cell.tap_loop()
+    y = (hole.bottom + hole.top) // 2 // cell.step * cell.step
+    bump = box(hole.left, y, hole.left + cell.step, y + 2 * cell.step)
+    for role in [role for role in ("tap", "local", "metal1") if role in cell.tech.roles]:
+        cell.shapes(role).insert(bump)
+    return cell.write(path)
+
+
+def ring_shorted(kit, path, name, port="S", kind="ptap"):
+    """The metal2 strap of `port` run out over the ring's left side and dropped onto the
+    ring's metal1 by one via there."""
+    cell = Drawn(kit, name)
+    tech = cell.tech
+    _loop, outer, hole = cell.tap_loop(kind)
+    _pin, note = tech.pins["metal2"]
+    spot = next(text for text in db.Texts(cell.shapes(note)).each() if text.string == port)
+    strap = next(polygon.bbox() for polygon in cell.region("metal2").each()
+                 if polygon.inside(db.Point(spot.x, spot.y)))
+    size = um(tech.rules["via1.size"])
+    x = (outer.left + hole.left) // 2 // cell.step * cell.step
+    y = (strap.bottom + strap.top) // 2 // cell.step * cell.step
+    via = box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    cell.shapes("via1").insert(via)
+    cell.shapes("metal2").insert(box(via.left - size, strap.bottom, strap.right, strap.top))
+    return cell.write(path)
+
+
+def ring_labelled_twice(kit, path, name, port, kind="ptap"):
+    """The ring's metal1 given a second label, of `port`, on its left side."""
+    cell = Drawn(kit, name)
+    _loop, outer, hole = cell.tap_loop(kind)
+    cell.tech.label(cell.top, "metal1", box(outer.left, hole.bottom, hole.left, hole.top), port)
+    return cell.write(path)
+
+
 def ring_metal_spot_loop(kit, path):
     """The ring's metal1 taken off its loop, and a small closed metal1 loop drawn within the
     width of the tap's bottom side instead."""
@@ -266,6 +348,17 @@ def well_cut(kit, path, whole):
         _loop, _outer, hole = cell.tap_loop("nwell")
         well = db.Region(hole)
     cell.replace("nwell", well)
+    return cell.write(path)
+
+
+def well_hole(kit, path, place):
+    """The built nwell ring's n-well with a hole one grid step square inside the loop's hole,
+    at its middle or against the middle of the loop's left side."""
+    cell = Drawn(kit, "nwell_ring")
+    _loop, _outer, hole = cell.tap_loop("nwell")
+    y = (hole.bottom + hole.top) // 2 // cell.step * cell.step
+    x = {"middle": (hole.left + hole.right) // 2 // cell.step * cell.step, "edge": hole.left}[place]
+    cell.replace("nwell", cell.region("nwell") - db.Region(box(x, y, x + cell.step, y + cell.step)))
     return cell.write(path)
 
 

@@ -136,9 +136,12 @@ change of size in a kit file goes with the new name in that kit's configuration
 above.
 
 The ring check finds one closed tap loop round every gate, with its metal1 strap
-closed round the same hole, every cut layer between them present, and the strap on
-the net of the ring's label. An nwell ring's loop must also lie in its n-well. Pieces
-that touch only at a corner are not joined. The centroid check requires the
+closed round the same hole. Every cut layer between the tap and the strap must reach
+along every side of the loop, where a side is the part of the loop straight across
+from one edge of its hole, and a hole edge shorter than one cut is a jog, not a side.
+The strap's net must carry the ring's label and no other port's. An nwell ring's
+loop and its whole hole must lie in its n-well. Pieces that touch only at a corner
+are not joined. The centroid check requires the
 gate-area centroids of the pair to coincide exactly, device B's gate area to be
 exactly its ratio times A's (1 for the diffpair and crosspair, k for the mirror),
 every gate of the pair to have one size, and a dummy at both ends of every row. It
