@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all help venv views extract check signoff test figures clean
+.PHONY: all help venv views extract check signoff summary test figures clean
 
 # Targets that read a kit stop before anything runs, .venv included, when PDK_ROOT is not set
 KIT_TARGETS := all views extract check signoff figures test study-%
@@ -15,8 +15,14 @@ $(error PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2 and sky1
 endif
 endif
 
-all: venv  ## set up .venv, build every view and run signoff on every kit
-	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
+# Every kit runs even when one fails, and a kit whose run did not start shows no old report.
+# The removal has a line of its own, which make -n prints without running.
+all: venv  ## set up .venv, build every view, run signoff on every kit and print the summary
+	rm -rf $(KITS:%=build/signoff/comparator-%)
+	status=0; \
+	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || status=1; done; \
+	$(MAKE) -s summary || status=1; \
+	exit $$status
 
 # Each target with a ## comment is one line of make help
 help:  ## this list
@@ -33,8 +39,11 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
 	touch $@
 
-views: venv  ## GDS and SPICE of every cell, the comparator schematic and the benches, in build/KIT
+# A change of size renames its cell, and the new names go into the signoff configuration,
+# to be committed with the kit file
+views: venv  ## GDS, SPICE and LEF of every cell, the comparator schematic and the benches, in build/KIT
 	$(PY) -m shuttra.views --kit $(KIT)
+	$(PY) -m shuttra.views.names --kit $(KIT)
 
 # signoff extract writes build/extracted/CELL.spice whatever the kit, so each kit's netlists
 # move to build/KIT/extracted. A failed extraction leaves none there, and the topology check
@@ -49,8 +58,15 @@ check: venv  ## build and extract every kit, then the ring, centroid and topolog
 	for kit in $(KITS); do $(MAKE) extract KIT=$$kit || exit 1; done
 	$(PY) -m shuttra.checks --kit $(KIT)
 
-signoff: views  ## signoff run on the kit's configuration
-	signoff run signoff/comparator-$(KIT).toml
+# The specification and the faults print nothing for many minutes, so a line each minute
+# says how far the run has gone
+signoff: views  ## signoff run on the kit's configuration, with a progress line each minute
+	$(PY) -m shuttra.console progress --kit $(KIT) & watcher=$$!; \
+	signoff run signoff/comparator-$(KIT).toml; status=$$?; \
+	kill $$watcher; exit $$status
+
+summary: venv  ## each kit's verdict and specification table from its last signoff run
+	$(PY) -m shuttra.console summary $(KITS)
 
 figures: venv  ## hand and simulated figures of the comparator sizing note, at every corner
 	$(PY) -m shuttra.bench.figures --kit $(KIT)

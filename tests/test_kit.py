@@ -143,7 +143,11 @@ def test_ring_layers_stay_out_of_their_holes(name, cell):
     params["inner_width"] = params["inner_height"] = least / 1000
     layout, top = primitives.build(loaded, cell)
 
-    opening = db.Box(0, 0, least, least)
+    # The cell's box starts at the origin, so the opening is found as the tap loop's hole
+    tap = db.Region(top.begin_shapes_rec(loaded.tech.layer(layout, "tap"))).merged()
+    loop = next(polygon for polygon in tap.each() if polygon.holes())
+    opening = db.Polygon(list(loop.each_point_hole(0))).bbox()
+    assert (opening.width(), opening.height()) == (least, least)
     for role, reach, _, _ in loaded.tech.tap_loop_rules(um(params["tap_width"]), kind):
         shapes = db.Region(top.begin_shapes_rec(loaded.tech.layer(layout, role)))
         assert not shapes.is_empty(), f"the ring draws no {role}"

@@ -15,6 +15,8 @@ import yaml
 from shuttra import primitives
 from shuttra.kit import KitError, ROOT, load
 from shuttra.views import __main__ as command
+from shuttra.views import names as names_module
+from shuttra.views.names import configuration
 
 # Device models and finger parameter of each kit
 KITS = {
@@ -84,6 +86,19 @@ def test_views_build_every_primitive(views, cell):
     assert not layout.top_cell().bbox().empty()
     spice = (out / "spice" / f"{name}.spice").read_text()
     assert ("\nX" in spice) == bool(CELLS[cell])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_box_starts_at_the_origin_in_the_gds_and_the_lef(views, cell):
+    kit, out = views
+    name = names(kit)[cell]
+    layout = db.Layout()
+    layout.read(str(out / "gds" / f"{name}.gds"))
+    box = layout.top_cell().dbbox()
+    assert (box.left, box.bottom) == (0, 0), box
+    lef = (out / "lef" / f"{name}.lef").read_text()
+    assert re.search(r"(?m)^  ORIGIN (\S+) (\S+) ;$", lef).groups() == ("0.000", "0.000")
+    assert re.search(r"(?m)^  SIZE (\S+) BY (\S+) ;$", lef).groups() == (f"{box.width():.3f}", f"{box.height():.3f}")
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -246,9 +261,16 @@ def test_built_name_maps_back_to_its_primitive(name, cell):
 
 # FAILED BUILDS
 
+def with_extracted(kit, out, tmp_path):
+    """A copy of the built views under `tmp_path`, with a netlist extracted from them."""
+    shutil.copytree(out, tmp_path / kit.name)
+    (tmp_path / kit.name / "extracted").mkdir()
+    (tmp_path / kit.name / "extracted" / f"{names(kit)['diffpair']}.spice").write_text(".end\n")
+
+
 def test_failed_build_leaves_no_views(views, tmp_path, monkeypatch, capsys):
     kit, out = views
-    shutil.copytree(out, tmp_path / kit.name)
+    with_extracted(kit, out, tmp_path)
 
     # The ring is the second cell, so the diffpair is already written aside when it fails
     assert list(kit.primitives)[:2] == ["diffpair", "ptap_ring"]
@@ -266,7 +288,7 @@ def test_failed_build_leaves_no_views(views, tmp_path, monkeypatch, capsys):
 
 def test_kit_that_does_not_load_leaves_no_views(views, tmp_path, monkeypatch):
     kit, out = views
-    shutil.copytree(out, tmp_path / kit.name)
+    with_extracted(kit, out, tmp_path)
 
     def refuse(_):
         raise KitError(f"kits/{kit.name}.yaml: primitives: must be a mapping")
@@ -274,6 +296,72 @@ def test_kit_that_does_not_load_leaves_no_views(views, tmp_path, monkeypatch):
     monkeypatch.setattr(command, "load", refuse)
     assert command.main(["--kit", kit.name, "--out", str(tmp_path)]) == 2
     assert list((tmp_path / kit.name).iterdir()) == []
+
+
+def test_build_over_old_netlists_removes_them(views, tmp_path):
+    kit, out = views
+    with_extracted(kit, out, tmp_path)
+    assert command.main(["--kit", kit.name, "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in (tmp_path / kit.name).iterdir()) == sorted(command.FOLDERS)
+
+
+# NAMES IN THE SIGNOFF CONFIGURATION
+
+def test_names_follow_a_change_of_size(views):
+    kit, _ = views
+    text = configuration(kit).read_text()
+    wider = resized(kit, "diffpair", "fingers", kit.primitives["diffpair"]["fingers"] + 4)
+    old, new = names(kit)["diffpair"], names(wider)["diffpair"]
+    renamed, changed = names_module.rename(wider, text)
+    assert changed == [(old, new)]
+    assert renamed == text.replace(old, new)
+    assert renamed.count(new) == 2
+    assert names_module.rename(wider, renamed) == (renamed, [])
+
+
+def test_names_leave_a_configuration_up_to_date_alone(views):
+    kit, _ = views
+    text = configuration(kit).read_text()
+    assert names_module.rename(kit, text) == (text, [])
+
+
+def test_names_refuse_a_cell_the_kit_does_not_hold(views):
+    kit, _ = views
+    text = configuration(kit).read_text() + f'\n[[cell]]\nname = "resistor_pair_{kit.name}_000000"\n'
+    with pytest.raises(names_module.NamesError, match="names resistor_pair, which"):
+        names_module.rename(kit, text)
+
+
+def test_names_refuse_a_configuration_without_a_primitive(views):
+    kit, _ = views
+    text = configuration(kit).read_text().replace(names(kit)["nwell_ring"], "a_ring")
+    with pytest.raises(names_module.NamesError, match="names no built nwell_ring"):
+        names_module.rename(kit, text)
+
+
+def test_names_refuse_a_garbled_configuration(views):
+    kit, _ = views
+    with pytest.raises(names_module.NamesError, match="not TOML"):
+        names_module.rename(kit, configuration(kit).read_text() + "\n[library\n")
+
+
+def test_names_command_rewrites_an_old_name(views, tmp_path):
+    kit, _ = views
+    copy = tmp_path / "configuration.toml"
+    old = f"diffpair_{kit.name}_000000"
+    copy.write_text(configuration(kit).read_text().replace(names(kit)["diffpair"], old))
+    done = subprocess.run([sys.executable, "-m", "shuttra.views.names", "--kit", kit.name, "--configuration", str(copy)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"{old} is now {names(kit)['diffpair']}" in done.stdout
+    assert copy.read_text() == configuration(kit).read_text()
+
+
+def test_names_command_fails_on_a_missing_configuration(views, tmp_path):
+    kit, _ = views
+    done = subprocess.run([sys.executable, "-m", "shuttra.views.names", "--kit", kit.name,
+                           "--configuration", str(tmp_path / "none.toml")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "no such configuration" in done.stderr, done.stderr
 
 
 # A folder where the kit's PCell library would write its preprocessed module makes

@@ -3,6 +3,8 @@ import json
 import re
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from shuttra.kit.geometry import um
 from shuttra.primitives import crosspair, device, diffpair, mirror, patterns, rings
 
@@ -145,6 +147,10 @@ def build(kit, cell):
     top = layout.create_cell(cell)
     BUILDERS[cell](kit, kit.primitives[cell], layout, top)
     kit.tech.finish(top)
+
+    # Placement tools expect a cell's box to start at the origin
+    box = top.bbox()
+    top.transform(db.Trans(-box.left, -box.bottom))
 
     # The top cell takes its built name only once drawn, since the device cells' builder
     # reads its primitive from the cell's name

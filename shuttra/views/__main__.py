@@ -8,8 +8,9 @@ from shuttra.bench import decks
 from shuttra.kit import KITS, KitError, load
 from shuttra.views import lef, spice
 
-# Folders of build/KIT that a views build writes
+# Folders of build/KIT that a views build writes, and those it leaves stale
 FOLDERS = ["gds", "spice", "lef", "benches"]
+STALE = ["extracted"]
 
 
 def main(argv=None):
@@ -26,7 +27,8 @@ def main(argv=None):
         return 2
 
     # The views are written aside and moved in once every cell has built. A failed build
-    # removes the kit's old views too, so that no stale view is ever judged.
+    # removes the kit's old views and the netlists extracted from them too, so that no
+    # stale view is ever judged.
     out = Path(args.out) / kit.name
     staging = Path(args.out) / f".{kit.name}.staging"
     shutil.rmtree(staging, ignore_errors=True)
@@ -67,7 +69,7 @@ def write(kit, out):
 
 
 def clear(out):
-    for folder in FOLDERS:
+    for folder in FOLDERS + STALE:
         shutil.rmtree(out / folder, ignore_errors=True)
 
 

@@ -22,16 +22,25 @@ item on signoff/pending. Only `SIGNOFF PASS` is signed off.
 On a fresh clone:
 
 ```
-make        # sets up .venv on first use, builds every view and runs signoff
+make        # sets up .venv on first use, builds every view, runs signoff on both kits and prints the summary
 make test   # the tests: pytest, then make check on every kit
 ```
 
+While signoff runs the specification and the faults, `make` prints a line each minute
+with the count of bench runs started and the latest one. At its end it prints each
+kit's verdict and specification table (row, limit, worst figure, corner and status),
+taken from build/signoff/comparator-KIT/report.json and spec/table.md. Each bench's
+figures at each corner are in spec/values.csv beside the table, and its logs in
+spec/BENCH/CORNER. signoff's own verdict is the last line of its run for each kit,
+printed above the summary.
+
 | Command | Result |
 |---|---|
-| `make views KIT=sky130` | build/sky130/gds/NAME.gds, build/sky130/spice/NAME.spice and build/sky130/lef/NAME.lef for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches. NAME joins the cell, the kit and a tag of the cell's sizes, as in diffpair_sky130_c41d86. A failed build leaves no views in build/sky130 |
+| `make views KIT=sky130` | build/sky130/gds/NAME.gds, build/sky130/spice/NAME.spice and build/sky130/lef/NAME.lef for every cell in kits/sky130.yaml, the comparator schematic, and the benches in build/sky130/benches. NAME joins the cell, the kit and a tag of the cell's sizes, as in diffpair_sky130_c41d86, and the names go into signoff/comparator-sky130.toml. A failed build leaves no views and no extracted netlists in build/sky130 |
 | `make extract KIT=sky130` | the netlists that `signoff extract` writes from the built layouts, moved to build/sky130/extracted |
 | `make check KIT=sky130` | builds and extracts every kit, then the ring, centroid and topology checks |
-| `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml` |
+| `make signoff KIT=sky130` | `signoff run signoff/comparator-sky130.toml`, with a progress line each minute |
+| `make summary` | each kit's verdict and specification table from its last signoff run |
 | `make figures KIT=sky130` | the hand and simulated figures of the comparator sizing note, at every corner |
 | `make study-headroom` | Vgs of one input pair side at ss_cold and tt (benches/studies/headroom.sp) |
 | `make study-headroom-sweep` | tail voltage left against pair width, current and common mode at ss_cold (benches/studies/headroom_sweep.sp) |
@@ -68,10 +77,11 @@ netlists that the topology check compares.
 | kits | one YAML file per kit with its path, specification, limits and primitive sizes |
 | shuttra/kit | loading and refusing bad kit files, layers, rules and devices of each kit (sg13g2.py, sky130.py) |
 | shuttra/primitives | diffpair, ptap_ring, the device test cells, the common-centroid patterns |
-| shuttra/views | GDS, SPICE and LEF writers (`python -m shuttra.views`) |
+| shuttra/views | GDS, SPICE and LEF writers (`python -m shuttra.views`), and the cell names of the signoff configurations (`python -m shuttra.views.names`) |
 | shuttra/checks | ring, centroid and topology checks (`python -m shuttra.checks`) |
 | shuttra/cells | the comparator's sizes as the loader reads them |
 | shuttra/bench | bench rendering, our own complete decks, hand figures, and the measurements read from waveforms (`python3 -m shuttra.bench`) |
+| shuttra/console.py | the progress line and the summary that `make` prints |
 | cells | Jinja2 schematics of the cells |
 | benches | Jinja2 testbenches of the comparator |
 | benches/studies | short ngspice studies behind design decisions |
@@ -130,9 +140,11 @@ The loader refuses sizes that the drawing cannot keep legal, naming the file and
 Each built cell is named after its primitive, its kit and a tag of the sizes it is
 drawn from (the first six hex digits of the SHA-1 of those sizes), so two sizes of one
 primitive can sit in one layout. The top cell, the schematic's subcircuit and the
-files in build/KIT carry that name, and the signoff configurations list it, so a
-change of size in a kit file goes with the new name in that kit's configuration
-(tests/test_views.py holds the two equal). The ports keep the names of the table
+files in build/KIT carry that name, and the signoff configurations list it. `make
+views` writes the names into the kit's configuration (shuttra.views.names), so a
+change of size needs no hand edit, and the configuration is committed with the kit
+file. tests/test_views.py holds the two equal. A new primitive needs its `[[cell]]`
+entry with its ports written once by hand. The ports keep the names of the table
 above.
 
 The ring check finds one closed tap loop round every gate, with its metal1 strap
@@ -155,7 +167,8 @@ dropped, and does the same for the netlists that `signoff extract` writes from t
 layouts. `signoff extract` writes build/extracted/CELL.spice for either kit, so
 `make extract` moves each kit's netlists to build/KIT/extracted.
 
-Each cell's LEF is a CLASS BLOCK macro of the cell's box. It has a PIN for each
+Every cell's box starts at the origin, so its LEF's ORIGIN is 0 0. Each cell's LEF is
+a CLASS BLOCK macro of the cell's box. It has a PIN for each
 labelled net, made of the metal its label sits on, and OBS for the rest of the metal
 (Metal1 and Metal2 on SG13G2, li1, met1 and met2 on SKY130). VDD is POWER, VSS is
 GROUND, and a ring's bulk net takes the use of the rail its devices sit on. signoff's
