@@ -26,6 +26,10 @@ make        # sets up .venv on first use, builds every view, runs signoff on bot
 make test   # the tests: pytest, then make check on every kit
 ```
 
+On two cores `make views` takes about a second per kit, `make check` about 16 s, and
+signoff about 17 min on SG13G2 and 12 min on SKY130. A whole `make` on a fresh clone
+took 29 min, in a run pinned to two cores on the design before the equaliser.
+
 While signoff runs the specification and the faults, `make` prints a line each minute
 with the count of bench runs started and the latest one. At its end it prints each
 kit's verdict and specification table (row, limit, worst figure, corner and status),
