@@ -151,10 +151,12 @@ points.
 Outputs while the clock is low
 ------------------------------
 
-The output stage is an SR latch. OUTP and OUTN hold the last decision from the
-moment it settles while CLK is high until the next decision settles. OUTP high
-means INP was above INN at the last evaluation. The outputs are undefined until the
-first decision, and the datasheet and the flash specification say so.
+The output stage is an SR latch. OUTP and OUTN hold the last decision through CLK
+low. While CLK is high, a decision that keeps the previous value can pull the high
+output below half the supply before it settles, as on SG13G2 at ±1 mV at ff_hot, so
+the outputs are read while CLK is low. OUTP high means INP was above INN at the last
+evaluation. The outputs are undefined until the first decision, and the datasheet
+and the flash specification say so.
 
 - The behavioural model holds its outputs the same way.
 - The decide bench reads OUTP and OUTN just before each rising clock edge and

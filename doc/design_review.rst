@@ -1002,3 +1002,10 @@ Found while building
      - minor
      - The runner reads both streams and also fails on "Timestep too small".
      - tests/test_second_checks.py, a deck with a failed control line
+   * - F31
+     - On SG13G2 same-sign decisions at ff_hot dip the held high output below half
+       the supply while CLK is high, and the README left the delay figures' input
+       drive unsaid.
+     - minor
+     - The README and decisions note state both.
+     - pending, shuttra:row:output_glitches

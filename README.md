@@ -188,7 +188,7 @@ with every size a figure of the kit's YAML file under `comparator`.
 
 | Port | Direction | Description |
 |---|---|---|
-| INP, INN | input | differential input at the kit's common mode, 0.75 V on SG13G2 and 1.20 V on SKY130 |
+| INP, INN | input | differential input at the kit's common mode, 0.75 V on SG13G2 and 1.20 V on SKY130. The delay and decision figures hold for inputs driven from ideal (low-impedance) sources, settled by the CLK falling edge before the decision and held until it settles. On SG13G2, through 1 kΩ per input or with an input that settles later in the low phase, a 1 mV decision after 200 mV of the other sign misses the delay limit at ss_cold or is decided wrongly |
 | CLK | input | evaluates while high |
 | OUTP, OUTN | output | the last decision, held through CLK low, OUTP high when INP was above INN |
 | IBIAS | input | the kit's bias current into the tail mirror's reference, 4.5 uA on SG13G2 and 5 uA on SKY130 |
@@ -210,7 +210,7 @@ and shuttra.bench reads the decisions from them as the bench's `post` command.
 |---|---|---|
 | op | tail_margin_mv, latch_margin_mv | the two headroom rules at the static point with CLK low and equal inputs. A replica of the tail gives its saturation voltage (the model's, floored at 4kT/q), and a replica latch input device, drain at VDD, gives Vgs at the stated evaluation current |
 | offset | offset_mv | three ramp stages in one run: 11 levels 9.6 mV apart over ±48 mV, then 9 levels 0.96 mV apart and 9 levels 0.096 mV apart inside the bracket found, 29 decisions in all. The input steps at each CLK falling edge |
-| delay | delay_ps | +200, −200, +1, +200 and −1 mV, the input changed at each falling edge. The worse of the two 1 mV decisions, clock 50 % to the deciding output's 50 % |
+| delay | delay_ps | +200, −200, +1, +200 and −1 mV from ideal sources, the input changed at each falling edge (port INP, INN above gives the drive the figure holds for). The worse of the two 1 mV decisions, clock 50 % to the deciding output's 50 % |
 | decide | wrong_decisions, wrong_held_outputs | 24 decisions of +200, −1, −200 and +1 mV while VDD steps from the corner's value to the kit's minimum and maximum and back over whole low phases, the clock swinging to VDD |
 | energy | energy_fj, energy_1ghz_fj, energy_clock_fj, energy_clock_1ghz_fj, output_toggles, output_toggles_1ghz, review_energy_fj | ±1 mV changing sign every period, 2 warm-up periods and 8 measured ones at 500 MHz, then again at 1 GHz after `alterparam` of the period. Energy per decision is the VDD source's charge (bias branch included) plus the clock source's charge from the start of each rising edge to the start of the falling edge, times VDD. The review's 143 fJ per decision is printed beside it, computed from 143 µW at 1 GS/s |
 | overdrive | delay_100uv_ps, delay_1mv_ps, delay_10mv_ps, delay_100mv_ps | 16 decisions, each overdrive of each sign after 200 mV of the other sign. The worse sign's delay, measured as in the delay bench. A decision that does not hold its sign until the next rising edge gives no figure, and one that settles after CLK falls is noted |
